@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, simulate and sign off tiq_adc
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS ?= tt,ss_cold,ff_hot
+
+include mk/logic.mk
+
+.PHONY: all build generated-check sim test check sign-off corners clean
+
+all: build
+
+# Generated netlists, always made again from their sources
+build:
+	$(MAKE) --no-print-directory -B logic
+
+generated-check: build
+	@git diff --exit-code --stat -- spice || { echo "error: a generated netlist differs from its committed copy"; exit 1; }
+
+# Main job: the whole converter at the typical corner
+sim: build
+	$(SIGNOFF) sim signoff/tiq_adc.toml adc_tran --corner tt
+
+# Tests, then every configuration
+check:
+	$(PYTHON) -m pytest -q tests
+
+test: generated-check check rtl-test sign-off
+
+sign-off:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# Block benches at every corner, outside CI
+corners:
+	$(SIGNOFF) sim signoff/tiq_adc.toml th_tran unit_dc unit_tran regulator_trim logic_tran --corner $(CORNERS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,98 @@
+* adc_tran: power-up, calibration, slow ramps and a 64-sample ramp
+* ---------------------------------------------------------------------------
+* adc_tran.sp  Whole converter at transistor level
+* ---------------------------------------------------------------------------
+.include ../spice/tiq_adc.spice
+
+* ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+* rst_n is released 1 us after the supply ramp ends, a quarter period after a
+* rising edge. The clock starts ten periods before that, because clocking the
+* flops through the whole reset hold costs CPU time and proves nothing. Sampling
+* starts 152 clocks after the release, once the 148-clock search is done.
+.param fclk_mhz   = 100
+.param period     = {1u/fclk_mhz}
+.param edge       = 100p
+.param tramp      = 100n
+.param tclock     = {tramp + 1u - 10*period}
+.param trelease   = {tclock + 10*period + period/4}
+.param tsample    = {tclock + 162*period + period/2 + edge/2}
+
+* Slow ramps at 0.1 LSB a sample across T_1, T_16 and T_31, then the main ramp.
+* The main ramp starts after three samples at its first level, so its first
+* code does not carry the settling of the full-scale step that comes before.
+.param slow       = 1m
+.param low_start  = 0.37      low_count  = 60
+.param mid_start  = 0.54      mid_count  = 20
+.param high_start = 0.67      high_count = 60
+.param ramp_start = 0.35      ramp_step  = {0.4/63}   lead = 3
+.param n_mid      = {low_count + 1}
+.param n_high     = {n_mid + mid_count + 1}
+.param n_ramp     = {n_high + high_count + 1 + lead}
+.param n_last     = {n_ramp + 63}
+.param tstop      = {tsample + (n_last + 2.5)*period}
+
+* ---------------------------------------------------------------------------
+* Bench sources, each through its own source impedance
+* ---------------------------------------------------------------------------
+vsupply   vdd_source 0 pwl(0 0 {tramp} {vdd})
+rsupply   vdd_source vdd 0.5
+vclock    clk_source 0 pulse(0 {vdd} {tclock} {edge} {edge} {period/2 - edge} {period})
+rclock    clk_source clk 50
+vreset    rst_source 0 pwl(0 0 {trelease} 0 {trelease + edge} {vdd})
+rreset    rst_source rst_n 50
+vreference vref_source 0 0.55
+rreference vref_source vref 100
+ibias     ibias 0 10u
+
+* The input changes a tenth of a period after a sampling edge, so the next
+* track phase settles onto the new level.
+vinput    vin_source 0 pwl(
++ 0                                        {low_start}
++ {tsample}                                {low_start}
++ {tsample + low_count*period}             {low_start + low_count*slow}
++ {tsample + (low_count + 0.2)*period}     {mid_start}
++ {tsample + n_mid*period}                 {mid_start}
++ {tsample + (n_mid + mid_count)*period}   {mid_start + mid_count*slow}
++ {tsample + (n_mid + mid_count + 0.2)*period} {high_start}
++ {tsample + n_high*period}                {high_start}
++ {tsample + (n_high + high_count)*period} {high_start + high_count*slow}
++ {tsample + (n_high + high_count + 0.2)*period} {ramp_start}
++ {tsample + n_ramp*period}                {ramp_start}
++ {tsample + n_last*period}                {ramp_start + 63*ramp_step}
++ )
+rinput    vin_source vin 50
+
+* ---------------------------------------------------------------------------
+* Converter and its loads
+* ---------------------------------------------------------------------------
+xdut vdd 0 vin vref ibias clk rst_n d0 d1 d2 d3 d4 cal_done cal_err
++ trim0 trim1 trim2 trim3 trim4 trim5 tiq_adc
+cload0 d0 0 10f
+cload1 d1 0 10f
+cload2 d2 0 10f
+cload3 d3 0 10f
+cload4 d4 0 10f
+cload5 cal_done 0 10f
+cload6 cal_err 0 10f
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+.save v(vin_source) v(clk) v(rst_n) v(cal_done) v(cal_err) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) vsupply#branch v(xdut.vrail)
+.option klu bypass=1 trtol=15
+.tran 1n {tstop}
+
+* The analysis runs once, from the control block, and quit stops batch mode
+* from running the .tran line a second time.
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata adc_tran.dat v(vin_source) v(clk) v(rst_n) v(cal_done) v(cal_err) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) vsupply#branch v(xdut.vrail)
+quit
+.endc
+.end

@@ -1,0 +1,70 @@
+* regulator_startup: rail settling after a supply ramp from 0 V
+* ---------------------------------------------------------------------------
+* regulator_startup.sp  Regulator start-up with the array load
+* ---------------------------------------------------------------------------
+.include ../spice/regulator.spice
+.include ../spice/tiq_array.spice
+
+* ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+.param tramp = 100n
+.param tstop = 1400n
+
+* ---------------------------------------------------------------------------
+* Bench sources
+* ---------------------------------------------------------------------------
+* Every node starts at 0 V. The trim bits come from logic on vdd, so the
+* high bit ramps with the supply.
+vsupply    vdd 0 pwl(0 0 {tramp} {vdd})
+varray     vdd_array 0 pwl(0 0 {tramp} {vdd})
+vreference vref_source 0 0.55
+rreference vref_source vref 100
+ibias      ibias 0 10u
+vh         vh 0 0.55
+
+vbit0 trim0 0 0
+vbit1 trim1 0 0
+vbit2 trim2 0 0
+vbit3 trim3 0 0
+vbit4 trim4 0 0
+vbit5 trim5 0 pwl(0 0 {tramp} {vdd})
+
+* ---------------------------------------------------------------------------
+* Regulator and array
+* ---------------------------------------------------------------------------
+xdut    vref ibias trim0 trim1 trim2 trim3 trim4 trim5 vrail vdd 0 regulator
+xarray  vh vrail vdd_array 0
++       t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++       t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tiq_array
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+.save v(vrail) i(vsupply)
+
+.control
+set num_threads=1
+option numdgt=7
+tran 0.5n 1400n uic
+let band = 4m
+let t_ramp = 100n
+let t_last = 1400n
+
+* Final level is the mean of the last 50 ns; settling counts from the ramp's end.
+meas tran final avg v(vrail) from=1350n to=1400n
+let outside = (abs(v(vrail) - final) gt band) * (time lt t_last)
+let settle_ns = (vecmax(outside*time) - t_ramp)*1e9
+if settle_ns < 0
+  let settle_ns = 0
+end
+meas tran peak max v(vrail)
+let overshoot_mv = (peak - final)*1e3
+meas tran supply_current avg i(vsupply) from=1350n to=1400n
+let regulator_supply_ua = -supply_current*1e6
+echo "settle_ns = $&settle_ns"
+echo "vrail_final = $&final"
+echo "overshoot_mv = $&overshoot_mv"
+echo "regulator_supply_ua = $&regulator_supply_ua"
+.endc
+.end

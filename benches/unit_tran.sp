@@ -1,0 +1,137 @@
+* unit_tran: decision time of unit 16 against overdrive
+* ---------------------------------------------------------------------------
+* unit_tran.sp  Comparator decision time at 2.5 and 10 mV overdrive
+* ---------------------------------------------------------------------------
+
+.include ../spice/tiq_array.spice
+.csparam half = {vdd/2}
+.param vrail_set = 1.4707
+.param v_from    = 0.53
+.param v_to      = 0.5525
+
+* ---- Supplies and input -----------------------------------------------------
+vdd    vdd      0      {vdd}
+vrail  vrail_s  0      {vrail_set}
+rrail  vrail_s  vrail  1
+vh     vh       0      pwl(0 {v_from} 2n {v_from} 2.1n {v_to})
+
+* ---- Array and register loads -----------------------------------------------
+xarray  vh  vrail  vdd  0  t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31  tiq_array
+cl1   t1   0  2f
+cl2   t2   0  2f
+cl3   t3   0  2f
+cl4   t4   0  2f
+cl5   t5   0  2f
+cl6   t6   0  2f
+cl7   t7   0  2f
+cl8   t8   0  2f
+cl9   t9   0  2f
+cl10  t10  0  2f
+cl11  t11  0  2f
+cl12  t12  0  2f
+cl13  t13  0  2f
+cl14  t14  0  2f
+cl15  t15  0  2f
+cl16  t16  0  2f
+cl17  t17  0  2f
+cl18  t18  0  2f
+cl19  t19  0  2f
+cl20  t20  0  2f
+cl21  t21  0  2f
+cl22  t22  0  2f
+cl23  t23  0  2f
+cl24  t24  0  2f
+cl25  t25  0  2f
+cl26  t26  0  2f
+cl27  t27  0  2f
+cl28  t28  0  2f
+cl29  t29  0  2f
+cl30  t30  0  2f
+cl31  t31  0  2f
+
+.control
+set num_threads=1
+save vh t16
+
+* ---- Rail trimmed onto T_16 = 0.55 V ----------------------------------------
+dc vh 0.35 0.75 0.0002
+meas dc t16_a when v(t16)=half rise=1
+set t16_a = "$&t16_a"
+alterparam vrail_set = 1.5107
+reset
+dc vh 0.35 0.75 0.0002
+meas dc t16_b when v(t16)=half rise=1
+let vrail_trim = 1.4707 + 0.04*(0.55 - $t16_a)/(t16_b - $t16_a)
+echo "vrail_trim = $&vrail_trim"
+alterparam vrail_set = $&vrail_trim
+reset
+dc vh 0.50 0.60 0.0001
+meas dc t16_trim when v(t16)=half rise=1
+let level = t16_trim - 0.02
+set below = "$&level"
+let level = t16_trim + 0.02
+set above = "$&level"
+let level = t16_trim + 0.0025
+set up_025 = "$&level"
+let level = t16_trim + 0.01
+set up_1 = "$&level"
+let level = t16_trim - 0.0025
+set down_025 = "$&level"
+let level = t16_trim - 0.01
+set down_1 = "$&level"
+
+* ---- Steps from 20 mV on the far side ---------------------------------------
+* Each step starts from its own operating point, so no case inherits the tail
+* of the one before.
+alterparam v_from = $below
+alterparam v_to = $up_025
+reset
+tran 5p 200n
+meas tran cross_up_025 when v(t16)=half rise=1
+let delay = 1e9*(cross_up_025 - 2.05e-9)
+set d_up_025 = "$&delay"
+
+alterparam v_from = $below
+alterparam v_to = $up_1
+reset
+tran 5p 200n
+meas tran cross_up_1 when v(t16)=half rise=1
+let delay = 1e9*(cross_up_1 - 2.05e-9)
+set d_up_1 = "$&delay"
+
+alterparam v_from = $above
+alterparam v_to = $down_025
+reset
+tran 5p 200n
+meas tran cross_down_025 when v(t16)=half fall=1
+let delay = 1e9*(cross_down_025 - 2.05e-9)
+set d_down_025 = "$&delay"
+
+alterparam v_from = $above
+alterparam v_to = $down_1
+reset
+tran 5p 200n
+meas tran cross_down_1 when v(t16)=half fall=1
+let delay = 1e9*(cross_down_1 - 2.05e-9)
+set d_down_1 = "$&delay"
+
+* ---- Figures ----------------------------------------------------------------
+let delays = vector(4)
+let delays[0] = $d_up_025
+let delays[1] = $d_down_025
+let delays[2] = $d_up_1
+let delays[3] = $d_down_1
+let decision_ns_025 = vecmax(delays[0,1])
+let decision_ns_1 = vecmax(delays[2,3])
+let decision_ns = vecmax(delays)
+echo "decision_up_025_ns = $d_up_025"
+echo "decision_down_025_ns = $d_down_025"
+echo "decision_up_1_ns = $d_up_1"
+echo "decision_down_1_ns = $d_down_1"
+echo "decision_ns_025 = $&decision_ns_025"
+echo "decision_ns_1 = $&decision_ns_1"
+echo "decision_ns = $&decision_ns"
+.endc
+
+.end

@@ -1,0 +1,146 @@
+=====================================
+tiq_adc design review
+=====================================
+
+1. Method
+=========
+
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They
+worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, and the CPU time of the longest run) and reported only faults that they could show with a failing case.
+The plan was fixed for each of them, and no limit was eased. A second reading of the fixed plan added three cases,
+which are listed in section 3. This page keeps the result, with the test or run that covers each case.
+
+2. First review
+===============
+
+The table below lists the ten findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sample held just past T_16 switches t_16 late in the hold phase, so the output flops catch b[4] new and
+       b[3:0] old (a 16 LSB error). The slow Liberty also puts the encoder path beyond its budget.
+     - Serious
+     - 31 flops register t[31:1] at the end of the hold phase, and the encoder runs in the next cycle.
+     - Ramp rows of adc_tran at every corner. The decision time at 0.25 LSB overdrive is printed by the unit_tran
+       bench (no row yet).
+   * - 2
+     - With rst_n released as vdd reaches range, the first decision comes at clock 25 while the rail may still be
+       30 mV low, so the search keeps the MSB wrongly and ends with cal_err low.
+     - Serious
+     - rst_n is held low at least 1 us after vdd is in range, and adc_tran releases it at that bound.
+     - cal_midscale at every corner. The logic bench case with reset asserted again mid-search is in the RTL
+       testbench now, and its signed-off row (logic_bench) is pending.
+   * - 3
+     - With 6.35 mV between ramp samples, T_1 and T_31 are known only to half a step, so an ideal converter shows
+       0.19 to 0.5 LSB of ramp error.
+     - Serious
+     - Slow ramps at 0.1 LSB a sample across T_1, T_16 and T_31 in the same run give the endpoints.
+     - The measurement tests, in which an ideal converter reads at most 0.05 LSB and a converter off by one code
+       reads above 0.9 LSB.
+   * - 4
+     - A pfet_01v8 input pair needs about 1.75 V at its common source at ss_cold, above the 1.71 V supply.
+     - Serious
+     - The OTA pair is pfet_01v8_lvt.
+     - regulator_startup and regulator_ac at ss_cold.
+   * - 5
+     - A PMOS-input OTA cannot raise the pass gate far enough for a light load at ff_hot, so the rail runs up with
+       the loop pinned.
+     - Serious
+     - The needed gate voltage lies inside the OTA's range with 100 mV to spare, with a bleed on vrail mirrored
+       from ibias.
+     - adc_tran at ff_hot (its ramp starts at 0.35 V), and gate_margin_mv printed by regulator_ac at every corner.
+   * - 6
+     - The conductance at vrail moves about 100 times as vh crosses the span, so a loop set at midscale can ring at
+       low vh.
+     - Serious
+     - regulator_ac breaks the loop at vh = 0.39, 0.55 and 0.71 V at each trim end and judges the least margin. A
+       least pass current holds gm_pass.
+     - regulator_stability.
+   * - 7
+     - All first stages flip on a full-scale step, and against the capacitance that fits over the array this gives
+       11 to 45 mV of ripple.
+     - Serious
+     - Each first stage draws at most 5 uA, 150 pF of MIM sits beside the array, and ripple is budgeted at 5 mV.
+     - vrail_ripple_mv printed by adc_tran. The model's rail response and the SNDR row are pending.
+   * - 8
+     - At S_16 = 0.2 the trim reach of 52 mV is less than the 70 mV spread of T_16 between ss_cold and ff_hot.
+     - Serious
+     - S_16 is a sizing target of 0.35 to 0.5 at every corner, and sf and fs join the crossings.
+     - s16 and t16_code32_v printed by array_dc at every corner. The crossings are not run yet.
+   * - 9
+     - At ss_cold with vin = 0.71 V the transmission gate conducts through a barely-on NMOS, so a full-scale step
+       leaves 1 LSB after 4 ns.
+     - Serious
+     - The track time constant is budgeted at 0.8 ns there, and the switch devices are chosen for it.
+     - th_tran at every corner (no row yet), and the ramp rows.
+   * - 10
+     - With sigma(T_k) = 2.5 mV and 0.3 LSB of systematic DNL, 25 of 30 samples pass with probability 0.07 to 0.73.
+     - Serious
+     - sigma(T_k) 2.0 mV and systematic DNL 0.2 LSB, so each first-stage device has W x L of at least 3.9 um2.
+     - mismatch_yield.
+
+3. Second review
+================
+
+The three cases below came from a reading of the fixed plan, with nothing simulated. Each was run on the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status and fix
+     - Covered by
+   * - 11
+     - A unit held to 5 uA cannot decide within 3 ns at ss_cold, because the lvt threshold is about 0.2 V higher
+       there and the current falls about 30 times.
+     - Serious
+     - See section 4.
+     - unit_tran at tt and ss_cold.
+   * - 12
+     - Near threshold the spacing of T_k scales with kT/q, so the LSB shrinks to about 7.8 mV at -40 C and grows to
+       13.3 mV at 125 C, which trim cannot restore.
+     - Serious
+     - See section 4.
+     - endpoint_lsb_mv printed by array_dc at every corner.
+   * - 13
+     - The pass device cannot pull vrail down, so a downward trim step relies on the load. A cold part whose correct
+       code is 18 rejects bit 4 wrongly and ends at 15.
+     - Serious
+     - See section 4.
+     - regulator_trim, settle_down_ns and settle_up_ns at every corner.
+
+4. Outcome of the second review
+===============================
+
+All three cases held when run on the first cut. Figures come from the schematic, through ``signoff sim`` on the
+named bench.
+
+Case 11 is still open. Unit 16 of the first cut draws 4.8 uA at its transition and decides in 9.0 ns at 0.25 LSB
+overdrive at tt and in 26.7 ns at ss_cold (4.1 ns and 12.5 ns at 1 LSB, unit_tran). Redrawn for 19 uA it still
+takes 18.3 ns at ss_cold, because the first stage's output capacitance grows with its width and its gain of about
+67 sets a time constant near 5 ns. A change of comparator topology is needed, such as a clocked latch after the
+first stage. The row decision_time holds the unit to the 3 ns budget and stands in the pending list.
+
+Case 12 is still open. At the trimmed rail the endpoint LSB is 6.9 mV at ss_cold and 14.3 mV at ff_hot (unit_dc,
+T_1 and T_31 at 0.4465 and 0.6529 V, and 0.3343 and 0.7629 V), so the gain error is -9.4 and +12.9 LSB. The trim
+restores T_16 alone. array_dc prints the endpoint LSB at every corner as a recorded row. The mismatch budget is
+judged by mismatch_yield at ss_cold, and the SNDR split is to be reset per corner when the model is built.
+
+Case 13 is fixed. A permanent bleed of about 160 uA from vrail, mirrored from ibias, pulls the rail down after a
+downward step. At the least array load (vh = 0.35 V) trim 32 to 16 settles to 1 mV in 111.9, 111.0 and 94.3 ns at
+tt, ss_cold and ff_hot, and 32 to 48 in 89.7, 91.0 and 102.9 ns (regulator_trim), within the 200 ns of 20 clocks.
+The rows trim_settle_down and trim_settle_up keep the case. The search decides on a comparison registered 21.5
+clocks after each trim change, which leaves 1.5 clocks of margin.

@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# test_adc_tran.py  Whole-converter post script on synthetic waveforms
+# ----------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tiq import adc_tran
+from tiq.measure import LSB, MeasureError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 10e-9
+VDD = 1.8
+IDEAL = 0.39 + LSB * np.arange(1, 32)
+
+
+def schedule():
+    """Sample inputs as the bench orders them: three slow ramps, then the main ramp."""
+    parts = [0.375 + 0.001 * np.arange(51), 0.54 + 0.001 * np.arange(21), 0.675 + 0.001 * np.arange(51),
+             0.35 + 0.4 / 63 * np.arange(64)]
+    return np.concatenate(parts)
+
+
+def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, code_shift=0):
+    """An ideal converter's pins, on a 0.1 ns grid, with its code latency in periods."""
+    start = 1.0e-6
+    release = start + 10 * PERIOD + PERIOD / 4
+    inputs = schedule()
+    first = start + 162 * PERIOD + PERIOD / 2
+    stop = first + (inputs.size + 2.5) * PERIOD
+    time = np.arange(0, stop, 0.1e-9)
+    phase = np.mod(time - start, PERIOD)
+    clk = np.where((time >= start) & (phase < PERIOD / 2), VDD, 0.0)
+    sample_times = first + PERIOD * np.arange(inputs.size)
+    jumps = np.flatnonzero(np.abs(np.diff(inputs)) > 0.01)
+    knots = np.concatenate([sample_times, sample_times[jumps] + 0.15 * PERIOD])
+    values = np.concatenate([inputs, inputs[jumps + 1]])
+    order = np.argsort(knots)
+    vin = np.interp(time, knots[order], values[order], left=inputs[0])
+    codes = np.minimum(np.searchsorted(levels, inputs, side="right") + code_shift, 31)
+    index = np.floor((time - first) / PERIOD + 0.5).astype(int) - latency
+    shown = np.where((index >= 0) & (index < inputs.size), codes[np.clip(index, 0, inputs.size - 1)], 0)
+    rising = start + PERIOD * np.arange(400)
+    first_after = rising[rising > release][0]
+    done_at = first_after + (done_clock - 1) * PERIOD + 0.3e-9
+    columns = [vin, clk, np.where(time > release, VDD, 0.0), np.where(time > done_at, VDD, 0.0),
+               np.zeros_like(time), np.full_like(time, VDD)]
+    columns += [VDD * ((shown >> bit) & 1) for bit in range(5)]
+    columns += [VDD * ((41 >> bit) & 1) * np.ones_like(time) for bit in range(6)]
+    columns += [np.full_like(time, -1e-3), 1.47 + 0.002 * np.sin(2 * np.pi * time / PERIOD)]
+    names = ["time", *(f"v({name})" for name in adc_tran.COLUMNS)]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack([time, *columns]), fmt="%.9g")
+
+
+def test_ideal_converter(tmp_path):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS)
+    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    assert result["ramp_error_lsb"] <= 0.05
+    assert result["mid_error_lsb"] <= 0.051
+    assert result["t1_v"] == pytest.approx(0.40, abs=0.0006)
+    assert result["t31_v"] == pytest.approx(0.70, abs=0.0006)
+    assert result["cal_clocks"] == 148
+    assert result["trim_code"] == 41
+    assert result["period_ns"] == pytest.approx(10.0, abs=0.01)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert result["vrail_ripple_mv"] == pytest.approx(4.0, abs=0.1)
+    assert result["vrail_v"] == pytest.approx(1.47, abs=1e-4)
+
+
+def test_wrong_latency_is_seen(tmp_path):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, latency=3)
+    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    assert result["ramp_error_lsb"] > 0.5
+
+
+def test_midscale_offset_and_clock_count(tmp_path):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, levels=IDEAL + 0.007, done_clock=161)
+    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    assert result["mid_error_lsb"] == pytest.approx(0.7, abs=0.06)
+    assert result["cal_clocks"] == 161
+    assert result["ramp_error_lsb"] <= 0.05
+
+
+def test_off_by_one_converter(tmp_path):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, code_shift=1)
+    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    assert not result["ramp_error_lsb"] <= 0.9
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        adc_tran.read_waveforms(tmp_path / "absent.dat")
+    shutil.copy(CASES / "adc_tran_truncated.dat", tmp_path / adc_tran.WAVEFORMS)
+    with pytest.raises(MeasureError):
+        adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS)
+    assert adc_tran.main(tmp_path) == 1

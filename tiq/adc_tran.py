@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# adc_tran.py  Figures of the whole-converter transient
+# ----------------------------------------------------------------------------
+"""Reads the waveforms that benches/adc_tran.sp writes and prints its figures."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, code_transition, ramp_errors, worst
+
+WAVEFORMS = "adc_tran.dat"
+COLUMNS = ["vin", "clk", "rst_n", "cal_done", "cal_err", "vdd", *(f"d{bit}" for bit in range(5)),
+           *(f"trim{bit}" for bit in range(6)), "supply_current", "vrail"]
+SLOW_STEP = 0.1 * LSB
+RAMP_SAMPLES = 64
+RAMP_STEP = 0.40 / (RAMP_SAMPLES - 1)
+SLOW_CODES = (1, 16, UNITS)
+
+
+# ---------------------------------------------------------------------------
+# Waveform file
+# ---------------------------------------------------------------------------
+
+def read_waveforms(path):
+    """{name: array} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != len(COLUMNS) + 1 or header[0].lower() != "time":
+        raise MeasureError(f"{path}: expected time and {len(COLUMNS)} vectors, found the header {header[:4]} ...")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line does not parse ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 100 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: too few rows or ragged rows")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: holds a value that is not finite, or time runs backwards")
+    return dict(zip(["time", *COLUMNS], table.T))
+
+
+def rising_edges(time, signal, level):
+    """Times at which signal crosses level upwards."""
+    above = signal > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
+
+
+# ---------------------------------------------------------------------------
+# Samples and codes
+# ---------------------------------------------------------------------------
+
+def samples(waves):
+    """(input at each sampling edge, code read two periods later), for every edge with a code."""
+    time, half = waves["time"], 0.5 * np.median(waves["vdd"][-100:])
+    edges = falling_edges(time, waves["clk"], half)
+    if edges.size < 3:
+        raise MeasureError("the clock has fewer than three falling edges")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[edges + 2 * period < time[-1]]
+    inputs = np.interp(edges, time, waves["vin"])
+    read = edges + 2 * period
+    codes = sum((np.interp(read, time, waves[f"d{bit}"]) > half).astype(int) << bit for bit in range(5))
+    return edges, inputs, codes, period
+
+
+def runs(inputs, step, tolerance):
+    """Index ranges (first, last) of consecutive samples whose input rises by step each time."""
+    near = np.abs(np.diff(inputs) - step) < tolerance * step
+    found, start = [], None
+    for index, flag in enumerate([*near, False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            found.append((start, index))
+            start = None
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def calibration_clocks(waves):
+    """Rising clock edges from the release of rst_n up to and including the one that raised cal_done."""
+    time, half = waves["time"], 0.5 * np.median(waves["vdd"][-100:])
+    release = rising_edges(time, waves["rst_n"], half)
+    done = rising_edges(time, waves["cal_done"], half)
+    if release.size != 1:
+        raise MeasureError(f"rst_n rises {release.size} times, not once")
+    if done.size == 0 or done[0] < release[0]:
+        return math.nan
+    clocks = rising_edges(time, waves["clk"], half)
+    return int(np.sum((clocks > release[0]) & (clocks <= done[0])))
+
+
+def figures(waves):
+    edges, inputs, codes, period = samples(waves)
+    slow = [run for run in runs(inputs, SLOW_STEP, 0.2) if run[1] - run[0] >= 10]
+    ramp = [run for run in runs(inputs, RAMP_STEP, 0.05) if run[1] - run[0] >= RAMP_SAMPLES - 1]
+    if len(slow) != len(SLOW_CODES) or len(ramp) != 1:
+        raise MeasureError(f"found {len(slow)} slow ramps and {len(ramp)} main ramps, not {len(SLOW_CODES)} and 1")
+    found = {}
+    for (first, last), code in zip(slow, SLOW_CODES):
+        try:
+            found[code] = code_transition(inputs[first:last + 1], codes[first:last + 1], code)
+        except MeasureError as error:
+            print(f"note: {error}")
+            found[code] = math.nan
+    first, last = ramp[0][0], ramp[0][0] + RAMP_SAMPLES - 1
+    result = {"t1_v": found[1], "t16_v": found[16], "t31_v": found[UNITS]}
+    if math.isfinite(found[1]) and math.isfinite(found[UNITS]):
+        errors = ramp_errors(inputs[first:last + 1], codes[first:last + 1], found[1], found[UNITS])
+        result["ramp_error_lsb"] = worst(errors)
+    else:
+        result["ramp_error_lsb"] = math.nan
+    result["mid_error_lsb"] = abs(found[16] - REFERENCE) / LSB
+    result["cal_clocks"] = calibration_clocks(waves)
+    end = edges[last]
+    result["trim_code"] = int(sum((np.interp(end, waves["time"], waves[f"trim{bit}"]) > 0.5 * waves["vdd"][-1]) << bit
+                                  for bit in range(6)))
+    result["cal_err"] = int(np.interp(end, waves["time"], waves["cal_err"]) > 0.5 * waves["vdd"][-1])
+    result["period_ns"] = period * 1e9
+    result |= supply_figures(waves, edges[slow[0][0]], end, edges[first])
+    return result
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("a measurement window holds fewer than two time points")
+    span = time[inside]
+    return float(np.trapezoid(values[inside], span) / (span[-1] - span[0]))
+
+
+def supply_figures(waves, start, stop, ramp):
+    """Power over the conversion samples after calibration, and the rail over the main ramp."""
+    time = waves["time"]
+    power = -window_mean(time, waves["supply_current"] * waves["vdd"], start, stop)
+    inside = (time >= ramp) & (time <= stop)
+    rail = waves["vrail"][inside]
+    return {"power_mw": power * 1e3, "vrail_v": window_mean(time, waves["vrail"], start, stop),
+            "vrail_ripple_mv": float(np.ptp(rail)) * 1e3}
+
+
+def main(folder):
+    try:
+        result = figures(read_waveforms(Path(folder) / WAVEFORMS))
+    except MeasureError as error:
+        print(f"error: adc_tran post: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
