@@ -26,10 +26,10 @@
 .param low_start  = 0.37      low_count  = 60
 .param mid_start  = 0.54      mid_count  = 20
 .param high_start = 0.67      high_count = 60
-.param ramp_start = 0.35      ramp_step  = {0.4/63}   lead = 3
+.param ramp_start = 0.35      ramp_step  = {0.4/63}   settle = 3
 .param n_mid      = {low_count + 1}
 .param n_high     = {n_mid + mid_count + 1}
-.param n_ramp     = {n_high + high_count + 1 + lead}
+.param n_ramp     = {n_high + high_count + 1 + settle}
 .param n_last     = {n_ramp + 63}
 .param tstop      = {tsample + (n_last + 2.5)*period}
 
@@ -82,7 +82,7 @@ cload6 cal_err 0 10f
 * ---------------------------------------------------------------------------
 .save v(vin_source) v(clk) v(rst_n) v(cal_done) v(cal_err) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) vsupply#branch v(xdut.vrail)
-.option klu bypass=1 trtol=15
+.option klu bypass=1
 .tran 1n {tstop}
 
 * The analysis runs once, from the control block, and quit stops batch mode

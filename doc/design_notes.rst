@@ -82,3 +82,9 @@ periods before rst_n rises.
 The DC threshold sweep of array_dc needed gmin stepping at about 14 points around every unit's flip, because the
 booster's transfer is steep, so one 2001-point sweep took 213 s. The thresholds now come from a 40 us ramp at
 10 mV/us, which takes 6 s. At that rate a 10 ns comparator delay moves a transition by 0.1 mV.
+
+A truncation-error tolerance of 15 (``trtol``) cut the whole converter's timepoints by about 45 %, but gave false
+logic states. At ss_cold the search's counter went from 21 to 23 in one clock, so the search reached its tail a
+clock early, and in the whole-converter run cal_done never rose. The same netlist with the default tolerance
+counts correctly and raises cal_done at clock 148. The decks keep the default, and take device bypass (which
+gave the same states) and KLU for speed.

@@ -15,7 +15,7 @@ import numpy as np
 from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, linearity, rising_crossing
 
 RAMP_START = 2e-6
-RAMP = (0.35, 0.75, 40e-6)
+RAMP = (0.20, 0.95, 75e-6)
 NARROW = (0.50, 0.60, 10e-6)
 SLOPE_SPAN = 4
 TAPS = " ".join(f"t{k}" for k in range(1, UNITS + 1))
@@ -23,6 +23,8 @@ TAPS = " ".join(f"t{k}" for k in range(1, UNITS + 1))
 # The input is ramped at 10 mV/us rather than swept at DC. A DC sweep through a
 # unit's flip needs gmin stepping at about 14 points, which made one sweep take
 # 213 s. At this rate a comparator delay of 10 ns moves a transition by 0.1 mV.
+# The ramp runs well past the input span, because at ff_hot the outer
+# transitions lie beyond 0.35 and 0.75 V.
 DECK = """\
 * array_dc: trim search and threshold sweeps
 .include "{header}"
