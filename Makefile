@@ -8,9 +8,13 @@ CORNERS ?= tt,ss_cold,ff_hot
 
 include mk/logic.mk
 
-.PHONY: all build generated-check sim test check sign-off corners clean
+.PHONY: all deps build generated-check sim test check sign-off corners clean
 
 all: build
+
+# Python packages that the measurement scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # Generated netlists, always made again from their sources
 build:
@@ -20,14 +24,14 @@ generated-check: build
 	@git diff --exit-code --stat -- spice || { echo "error: a generated netlist differs from its committed copy"; exit 1; }
 
 # Main job: the whole converter at the typical corner
-sim: build
+sim: deps build
 	$(SIGNOFF) sim signoff/tiq_adc.toml adc_tran --corner tt
 
 # Tests, then every configuration
 check:
 	$(PYTHON) -m pytest -q tests
 
-test: generated-check check rtl-test sign-off
+test: deps generated-check check rtl-test sign-off
 
 sign-off:
 	@echo "Open items (signoff/pending):"

@@ -83,6 +83,10 @@ The DC threshold sweep of array_dc needed gmin stepping at about 14 points aroun
 booster's transfer is steep, so one 2001-point sweep took 213 s. The thresholds now come from a 40 us ramp at
 10 mV/us, which takes 6 s. At that rate a 10 ns comparator delay moves a transition by 0.1 mV.
 
+The first sample of the main ramp read code 1 or 2 for an input of 0.35 V, a ramp error of 5.5 LSB at tt, because
+the input had just stepped down by 0.38 V from the last slow ramp and the slowest units had not recovered. The
+main ramp now starts after three samples at its first level, as a ramp from a settled input would.
+
 A truncation-error tolerance of 15 (``trtol``) cut the whole converter's timepoints by about 45 %, but gave false
 logic states. At ss_cold the search's counter went from 21 to 23 in one clock, so the search reached its tail a
 clock early, and in the whole-converter run cal_done never rose. The same netlist with the default tolerance

@@ -30,8 +30,8 @@ The table below lists the ten findings of the first review.
        b[3:0] old (a 16 LSB error). The slow Liberty also puts the encoder path beyond its budget.
      - Serious
      - 31 flops register t[31:1] at the end of the hold phase, and the encoder runs in the next cycle.
-     - Ramp rows of adc_tran at every corner. The decision time at 0.25 LSB overdrive is printed by the unit_tran
-       bench (no row yet).
+     - Ramp rows of adc_tran at every corner, and the decision_time row of unit_tran (9.0 ns at tt and 26.7 ns at
+       ss_cold against 3 ns, pending).
    * - 2
      - With rst_n released as vdd reaches range, the first decision comes at clock 25 while the rail may still be
        30 mV low, so the search keeps the MSB wrongly and ends with cal_err low.
@@ -57,7 +57,8 @@ The table below lists the ten findings of the first review.
      - Serious
      - The needed gate voltage lies inside the OTA's range with 100 mV to spare, with a bleed on vrail mirrored
        from ibias.
-     - adc_tran at ff_hot (its ramp starts at 0.35 V), and gate_margin_mv printed by regulator_ac at every corner.
+     - adc_tran at ff_hot (its ramp starts at 0.35 V), and the gate_margin row of regulator_ac at every corner
+       (106.7 mV least, at ff_hot).
    * - 6
      - The conductance at vrail moves about 100 times as vh crosses the span, so a loop set at midscale can ring at
        low vh.
@@ -70,18 +71,20 @@ The table below lists the ten findings of the first review.
        11 to 45 mV of ripple.
      - Serious
      - Each first stage draws at most 5 uA, 150 pF of MIM sits beside the array, and ripple is budgeted at 5 mV.
-     - vrail_ripple_mv printed by adc_tran. The model's rail response and the SNDR row are pending.
+     - vrail_ripple_mv printed by adc_tran (7.9 mV at tt and 20 mV at ff_hot over the ramp, above the budget).
+       The model's rail response and the SNDR row are pending.
    * - 8
      - At S_16 = 0.2 the trim reach of 52 mV is less than the 70 mV spread of T_16 between ss_cold and ff_hot.
      - Serious
      - S_16 is a sizing target of 0.35 to 0.5 at every corner, and sf and fs join the crossings.
-     - s16 and t16_code32_v printed by array_dc at every corner. The crossings are not run yet.
+     - s16 and t16_code32_v printed by array_dc at every corner (S_16 is 0.50, 0.45 and 0.57 at tt, ss_cold and
+       ff_hot). The crossings are not run yet.
    * - 9
      - At ss_cold with vin = 0.71 V the transmission gate conducts through a barely-on NMOS, so a full-scale step
        leaves 1 LSB after 4 ns.
      - Serious
      - The track time constant is budgeted at 0.8 ns there, and the switch devices are chosen for it.
-     - th_tran at every corner (no row yet), and the ramp rows.
+     - The track_tau row of th_tran at every corner (0.61 ns at ss_cold), and the ramp rows.
    * - 10
      - With sigma(T_k) = 2.5 mV and 0.3 LSB of systematic DNL, 25 of 30 samples pass with probability 0.07 to 0.73.
      - Serious

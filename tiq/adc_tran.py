@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, code_transition, ramp_errors, worst
+from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, code_transition, print_figures, ramp_errors, worst
 
 WAVEFORMS = "adc_tran.dat"
 COLUMNS = ["vin", "clk", "rst_n", "cal_done", "cal_err", "vdd", *(f"d{bit}" for bit in range(5)),
@@ -161,8 +161,7 @@ def main(folder):
     except MeasureError as error:
         print(f"error: adc_tran post: {error}")
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(result)
     return 0
 
 

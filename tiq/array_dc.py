@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, linearity, rising_crossing
+from tiq.measure import REFERENCE, UNITS, MeasureError, linearity, print_figures, rising_crossing
 
 RAMP_START = 2e-6
 RAMP = (0.20, 0.95, 75e-6)
@@ -219,8 +219,7 @@ def main():
     except MeasureError as error:
         print(f"error: array_dc: {error}")
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(result)
     return 0
 
 

@@ -131,3 +131,9 @@ def ramp_errors(inputs, codes, first, last):
 def worst(values):
     """Largest of a set of error magnitudes."""
     return float(np.max(_finite("values", values)))
+
+
+def print_figures(result):
+    """Each figure as a line 'name = value', the form the sign-off command reads."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
