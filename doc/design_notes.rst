@@ -80,8 +80,10 @@ uses a 1 ns step, KLU with bypass (132 s falls to 79 s for 30 clocks of the logi
 periods before rst_n rises.
 
 The DC threshold sweep of array_dc needed gmin stepping at about 14 points around every unit's flip, because the
-booster's transfer is steep, so one 2001-point sweep took 213 s. The thresholds now come from a 40 us ramp at
-10 mV/us, which takes 6 s. At that rate a 10 ns comparator delay moves a transition by 0.1 mV.
+booster's transfer is steep, so one 2001-point sweep took 213 s. The thresholds now come from a ramp at 10 mV/us,
+which took 6 s over 0.35 to 0.75 V. At that rate a 10 ns comparator delay moves a transition by 0.1 mV. The ramp
+now runs from 0.20 to 0.95 V, because at ff_hot the outer transitions lay beyond 0.35 and 0.75 V and read as five
+missing codes.
 
 The first sample of the main ramp read code 1 or 2 for an input of 0.35 V, a ramp error of 5.5 LSB at tt, because
 the input had just stepped down by 0.38 V from the last slow ramp and the slowest units had not recovered. The

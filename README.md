@@ -18,7 +18,7 @@ inverter and scales with that inverter's supply, so the array runs from its own 
 ## 1. Results
 
 The table below gives the first cut's figures. Every figure comes from the schematic (no layout is drawn yet),
-simulated in ngspice through `signoff run signoff/tiq_adc.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss,
+simulated in ngspice by `signoff run signoff/tiq_adc.toml`, the last step of `make test`, at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). The bench that made each figure is named in the table. A blank
 value means that the bench measured nothing at that corner, and the pending list gives the reason.
 
@@ -31,12 +31,12 @@ value means that the bench measured nothing at that corner, and the pending list
 | Trim code found (adc_tran)                       |            | 39     | 63      | 0      | cal_err at 63 and 0 |
 | Total power at 100 MS/s (adc_tran)               | 6 mW       | 0.73   | 0.63    | 1.12   | met                 |
 | vrail ripple over the ramp (adc_tran)            | 5 mV plan  | 7.9 mV | 2.4 mV  | 20 mV  | over the plan's budget |
-| DNL at the found code (array_dc)                 | 0.9 LSB    | 0.06   | 0.15    | 0.15   | met                 |
+| DNL at the found code (array_dc)                 | 0.9 LSB    | 0.04   | 0.15    | 0.15   | met                 |
 | Missing codes at the found code (array_dc)       | 0          | 0      | 0       | 0      | met                 |
-| INL at the found code, stretch (array_dc)        | 0.5 LSB    | 0.26   | 0.49    | 0.80   | missed at ff_hot    |
+| INL at the found code, stretch (array_dc)        | 0.5 LSB    | 0.25   | 0.49    | 0.80   | missed at ff_hot    |
 | Mismatch samples free of missing codes (array_dc)| 25 of 30   |        | 24      |        | missed              |
 | Offset before / after calibration (array_dc)     | recorded   | -1.42 / -0.08 | -6.97 / -1.27 | 9.10 / 3.08 | LSB |
-| Gain error before / after calibration (array_dc) | recorded   | -0.98 / -0.02 | -12.8 / -10.2 | 22.0 / 15.9 | LSB |
+| Gain error before / after calibration (array_dc) | recorded   | -0.98 / -0.03 | -12.8 / -10.2 | 22.0 / 15.9 | LSB |
 | Endpoint LSB at the found code (array_dc)        | recorded   | 9.99 mV | 6.59 mV | 15.3 mV |                  |
 | S_16 = dT_16/dvrail (array_dc)                   | 0.35 to 0.5 plan | 0.50 | 0.45 | 0.57 | over at ff_hot |
 | T_16 at trim code 32 (array_dc)                  |            | 0.536 V | 0.480 V | 0.641 V |                 |
@@ -48,9 +48,9 @@ value means that the bench measured nothing at that corner, and the pending list
 | Decision at 0.25 LSB overdrive (unit_tran)       | 3 ns plan  | 9.0    | 26.7    | 4.7    | missed              |
 
 The search works at every corner, but the trim reaches T_16 only at tt. At ss_cold and ff_hot the needed rail
-lies beyond codes 63 and 0, because the regulator's output is 20 to 80 mV from its divider target and T_16 at code 32
-lies at 0.480 V and 0.641 V there, against 0.536 V at tt. The spacing of the transitions also scales with temperature, from 6.6 mV at
-ss_cold to 15.3 mV at ff_hot. The comparators decide too slowly for the hold phase at ss_cold. These are the
+lies beyond codes 63 and 0, because the regulator's output is 20 to 80 mV from its divider target and T_16 at
+code 32 lies at 0.480 V and 0.641 V there, against 0.536 V at tt. The spacing of the transitions also scales with
+temperature, from 6.6 mV at ss_cold to 15.3 mV at ff_hot. The comparators decide too slowly for the hold phase at ss_cold. These are the
 open items of the first cut (doc/design_review.rst, section 4).
 
 ## 2. Ports
