@@ -55,8 +55,4 @@ x31  vh  vrail  vdd  vss  t31  tiq_unit  w_n=0.99   l_n=4.065  w_p=32.15  l_p=0.
 xdummy_low   vss    vrail  vdd  vss  open_low   tiq_unit  w_n=16.00  l_n=0.500  w_p=3.09   l_p=1.325  $ as unit 1
 xdummy_high  vss    vrail  vdd  vss  open_high  tiq_unit  w_n=0.99   l_n=4.065  w_p=32.15  l_p=0.260  $ as unit 31
 
-* ---- Wire loads -------------------------------------------------------------
-cw_vh     vh     vss  50f  $ wire estimate: 300 um of metal 2 along the row
-cw_vrail  vrail  vss  50f  $ wire estimate: 300 um of metal 2 along the row
-
 .ends tiq_array
