@@ -3,22 +3,31 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS ?= tt,ss_cold,ff_hot
 
 include mk/logic.mk
 
-.PHONY: all deps build generated-check sim test check sign-off corners clean
+.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners clean
 
 all: build
 
-# Python packages that the measurement scripts and tests import
+# Python packages that the measurement and layout scripts and the tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
-# Generated netlists, always made again from their sources
+# Generated netlists and the drawn array, always made again from their sources
 build:
 	$(MAKE) --no-print-directory -B logic
+	$(MAKE) --no-print-directory layout
+
+# Comparator array layout and its picture
+layout:
+	$(PYTHON) layout/tiq_array.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_tiq_array.py
 
 generated-check: build
 	@git diff --exit-code --stat -- spice || { echo "error: a generated netlist differs from its committed copy"; exit 1; }
