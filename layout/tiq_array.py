@@ -313,8 +313,9 @@ def draw_unit(canvas, x0, unit, stages, h, offset_a):
     # First-stage PMOS, on vrail
     count, finger = fingers(unit.w_p)
     length = snap(unit.l_p)
-    columns, gates, _ = canvas.device(x0 + DEVICES, h.p_bottom, finger, count, length, alternate(count),
-                                      (h.p_bottom - ENDCAP, bar[1]),
+    p_bottom = h.p_bottom + h.p_height - finger
+    columns, gates, _ = canvas.device(x0 + DEVICES, p_bottom, finger, count, length, alternate(count),
+                                      (p_bottom - ENDCAP, bar[1]),
                                       metal_reach={"source": tap_vrail, "drain": p_comb})
     canvas.box("met1", columns[1] - 30, p_comb[0], a + CONTACT + 75, p_comb[1])
     canvas.tap_column(x0 + TAP_COLUMN[0], x0 + TAP_COLUMN[1], tap_vrail[1] - 10, h.p_bottom + h.p_height)
@@ -323,12 +324,12 @@ def draw_unit(canvas, x0, unit, stages, h, offset_a):
     # First-stage NMOS, on vss
     count, finger = fingers(unit.w_n)
     length = snap(unit.l_n)
-    bottom = h.n_top - finger
-    columns, gates, n_right = canvas.device(x0 + DEVICES, bottom, finger, count, length, alternate(count),
-                                          (bar[0], h.n_top + ENDCAP),
+    n_bottom = h.n_top - h.n_height
+    columns, gates, n_right = canvas.device(x0 + DEVICES, n_bottom, finger, count, length, alternate(count),
+                                            (bar[0], n_bottom + finger + ENDCAP),
                                           metal_reach={"source": tap_vss, "drain": n_comb})
     canvas.box("met1", columns[1] - 30, n_comb[0], a + CONTACT + 75, n_comb[1])
-    canvas.tap_column(x0 + TAP_COLUMN[0], x0 + TAP_COLUMN[1], h.n_top - h.n_height, tap_vss[0] + 10)
+    canvas.tap_column(x0 + TAP_COLUMN[0], x0 + TAP_COLUMN[1], n_bottom, tap_vss[0] + 10)
     right_gate = max(right_gate, gates[-1] + length)
 
     # Gate bar and its contact
@@ -385,7 +386,7 @@ def draw_unit(canvas, x0, unit, stages, h, offset_a):
     canvas.box("met1", drain - 45, pad_row[0] - 60, drain + CONTACT + 45, h.top)
 
     # Low threshold implant over the first-stage NMOS
-    canvas.box("lvtn", x0 + DEVICES - 200, h.n_top - h.n_height - 200, n_right + 200, h.n_top + 200)
+    canvas.box("lvtn", x0 + DEVICES - 200, n_bottom - 200, n_right + 200, n_bottom + finger + 200)
     return drain - 45, drain + CONTACT + 45
 
 
