@@ -94,3 +94,76 @@ logic states. At ss_cold the search's counter went from 21 to 23 in one clock, s
 clock early, and in the whole-converter run cal_done never rose. The same netlist with the default tolerance
 counts correctly and raises cal_done at clock 148. The decks keep the default, and take device bypass (which
 gave the same states) and KLU for speed.
+
+2. Corners
+==========
+
+2.1 Array layout
+----------------
+
+The comparator array is drawn by ``layout/tiq_array.py`` (``make layout``) into ``build/layout/tiq_array.gds``,
+top cell ``tiq_array``. The script reads the sizing table of ``spice/tiq_array.spice`` and the booster sizes of
+``spice/tiq_unit.spice``, so a new table is drawn without an edit of the layout. The two dummies and units 1 to 31
+are placed side by side in one row, at one pitch and in one orientation. Every unit holds, from the bottom up, the
+vrail tap, the first-stage PMOS in the vrail n-well, the gate bar under the vh rail, the first-stage lvt NMOS, the
+vss tap, the booster NMOS, the booster PMOS in the vdd n-well and the vdd tap. The vh, vrail, vss and vdd rails run
+along the row on metal 2, and each output t_k leaves the top edge on metal 1. A tap column beside each
+first-stage device keeps all diffusion within the kit's 15 um latch-up distance. Metal 1 straps every source and
+drain column, because li alone would put about 2.4 kohm along a 32 um column. The first cut's wire-load
+estimates on vh and vrail (``cw_vh`` and ``cw_vrail``, 50 fF each) are removed from the array netlist, since the
+extraction now gives the wiring. ``make layout-png`` renders ``doc/tiq_array_layout.png``.
+
+The checks of ``signoff run signoff/tiq_array.toml`` on the present sizing table gave the results below.
+
+=========================================  ==================================================
+Check or figure                            Result
+=========================================  ==================================================
+DRC, KLayout and Magic decks               no violation
+LVS                                        264 devices and 35 ports match
+Size and area                              217.5 x 57.1 um, 12,450 um2, 6.59 um pitch
+Wiring capacitance, all nets and vh        1449 fF and 106 fF
+=========================================  ==================================================
+
+The row bench ``array_alone`` ramps vh at 10 mV/us from 0.2 to 0.95 V through 100 ohm, holds vrail at 1.47 V
+through 1 ohm and loads every output with 2 fF. Its figures at the three corners are given in the table below, the
+schematic ones from ``signoff sim`` with ``--schematic``.
+
+=========================================  ==============  ==============  ==============
+Figure (array_alone)                       tt              ss_cold         ff_hot
+=========================================  ==============  ==============  ==============
+DNL, extracted / schematic                 0.024 / 0.017   0.199 / 0.197   0.278 / 0.278
+Missing codes, extracted                   0               0               0
+Endpoint LSB, extracted                    9.98 mV         6.13 mV         16.69 mV
+=========================================  ==============  ==============  ==============
+
+The extracted array was also simulated in the models configuration, with the array's layout key added for that
+run only, by ``unit_dc`` at tt. Its transitions, S_k and rail currents equal the schematic's, since capacitance
+does not move a DC point. The input capacitance at midscale rises from 2416 fF (schematic) to 2687 fF, within the
+array's 3 pF budget. The
+array's ``ss_cold`` and ``ff_hot`` figures in the models configuration, mismatch and wire resistance were not run.
+The script was also run on a scratch table of 0.15 um devices up to 60.8 um wide, which passed DRC and LVS.
+
+The planted fault ``pmos_width_from_neighbour`` draws unit 22's first-stage PMOS with unit 21's width. LVS
+catches it (x22/xmp is 20.25 um in the schematic and 17.11 um in the layout).
+
+1. In units with four NMOS fingers, two diffusion columns were drawn without contacts. LVS counted 39 lvt NMOS
+   against 33 and left six nets at the NMOS diffusion edge unmatched. The list of column roles was built for the
+   PMOS's finger count and used again for the NMOS. Each device now builds its own list.
+
+2. With first-stage fingers of at most 4 um, the extracted array gave a DNL of 0.61 LSB at tt (array_alone)
+   against 0.017 LSB for the schematic, and T_3 lay 16.3 mV above T_2, where unit 3's PMOS changes from one finger
+   to two. The kit's models depend on the width of each finger through their width bins and narrow-width terms.
+   A 32.15/0.26 um pfet_01v8 needs 0.744 V of gate drive for 50 nA/um at tt as one device, 0.740 V as four fingers
+   and 0.733 V as nine (a deck outside the project). Fingers of at most 8 and 16 um gave 0.40 and 0.17 LSB. The
+   sizing table was made on single devices, so a first-stage device is now drawn as one finger up to 33 um, which
+   gives 0.024 LSB. A wider device is split into equal fingers of more than 16.5 um, and the table should then be
+   trimmed on the finger width that is drawn.
+
+3. The lvt implant box of the first stage was first cut at the booster's right edge, so it ended inside the long
+   NMOS of the high units. Magic reported two poly.8 errors, and LVS found nfet_01v8 where lvt devices were meant.
+   The box now follows the NMOS's own diffusion.
+
+4. With each first-stage diffusion at the far side of its band from the gate bar, the gate poly of a short device
+   ran up to 30 um over field oxide. The extracted vh wiring was 301 fF, and unit_dc gave an input capacitance of
+   2956 fF at tt in the models configuration. The diffusions now sit against the gate bar and their sources reach
+   the taps on metal 1, which gives 106 fF and 2687 fF.

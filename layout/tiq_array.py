@@ -2,13 +2,7 @@
 # ----------------------------------------------------------------------------
 # tiq_array.py  Layout of the comparator array
 # ----------------------------------------------------------------------------
-"""Draws tiq_array as one row of units, sized from the SPICE netlists.
-
-Every unit has the same floor plan, from the bottom up: vrail tap, first-stage
-PMOS, gate bar under the vh rail, first-stage NMOS, vss tap, booster NMOS,
-booster PMOS and vdd tap. Each output t_k leaves the top edge on metal 1.
-Lengths are in nanometres throughout and lie on the 5 nm grid.
-"""
+"""Draws tiq_array as one row of units, sized from the SPICE netlists."""
 
 import math
 import re
@@ -46,8 +40,11 @@ TEXT = {"met1": (68, 5), "met2": (69, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16)}
 
 # ----------------------------------------------------------------------------
-# Rules and floor plan (nm)
+# Rules and floor plan
 # ----------------------------------------------------------------------------
+# Every length is in nm and lies on the 5 nm grid. From the bottom up a unit
+# holds the vrail tap, the first-stage PMOS, the gate bar under the vh rail,
+# the first-stage NMOS, the vss tap, the booster and the vdd tap.
 GRID          = 5
 CONTACT       = 170     # licon and mcon
 LICON_PITCH   = 340
@@ -327,7 +324,7 @@ def draw_unit(canvas, x0, unit, stages, h, offset_a):
     n_bottom = h.n_top - h.n_height
     columns, gates, n_right = canvas.device(x0 + DEVICES, n_bottom, finger, count, length, alternate(count),
                                             (bar[0], n_bottom + finger + ENDCAP),
-                                          metal_reach={"source": tap_vss, "drain": n_comb})
+                                            metal_reach={"source": tap_vss, "drain": n_comb})
     canvas.box("met1", columns[1] - 30, n_comb[0], a + CONTACT + 75, n_comb[1])
     canvas.tap_column(x0 + TAP_COLUMN[0], x0 + TAP_COLUMN[1], n_bottom, tap_vss[0] + 10)
     right_gate = max(right_gate, gates[-1] + length)

@@ -17,10 +17,11 @@ inverter and scales with that inverter's supply, so the array runs from its own 
 
 ## 1. Results
 
-The table below gives the first cut's figures. Every figure comes from the schematic (no layout is drawn yet),
-simulated in ngspice by `signoff run signoff/tiq_adc.toml`, the last step of `make test`, at the corners tt (1.8 V, 27 C), ss_cold (ss,
+The table below gives the first cut's figures. Every figure comes from the schematic, simulated in ngspice by `signoff run signoff/tiq_adc.toml`, the last step of `make test`, at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). The bench that made each figure is named in the table. A blank
-value means that the bench measured nothing at that corner, and the pending list gives the reason.
+value means that the bench measured nothing at that corner, and the pending list gives the reason. The drawn
+comparator array is judged so far only in its own configuration, signoff/tiq_array.toml (doc/design_notes.rst,
+section 2.1).
 
 | Figure (bench)                                   | Limit      | tt     | ss_cold | ff_hot | Status              |
 |--------------------------------------------------|------------|--------|---------|--------|---------------------|
@@ -84,7 +85,8 @@ Two commands do all the work on a fresh machine:
 | `make sim`  | Builds the generated netlists and runs the whole converter (adc_tran) at the typical corner       |
 | `make test` | Builds, checks the generated netlists against their committed copies, runs the measurement tests and the RTL testbench, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what these use and calls `make test`. `make corners` runs the block benches that no row uses
+`make layout` draws the comparator array into build/layout/tiq_array.gds from the sizing table, and `make build`
+runs it. `make layout-png` renders doc/tiq_array_layout.png. `.ci/run` installs what these use and calls `make test`. `make corners` runs the block benches that no row uses
 (th_tran, unit_dc, unit_tran, regulator_trim, logic_tran) at tt, ss_cold and ff_hot.
 
 ## 4. Layout of the repository
@@ -96,6 +98,7 @@ Two commands do all the work on a fresh machine:
 | benches/    | ngspice decks of the benches                                             |
 | tiq/        | Python measurement scripts of the benches                                |
 | tools/      | Table, synthesis and netlist scripts                                     |
+| layout/     | gdstk script of the comparator array and its picture script              |
 | tests/      | Tests of the measurement scripts, test cases and planted faults          |
 | signoff/    | Sign-off configuration, the locked limits and the pending list           |
 | doc/        | Design review and design notes                                           |
