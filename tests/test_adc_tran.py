@@ -14,17 +14,22 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 10e-9
 VDD = 1.8
 IDEAL = 0.39 + LSB * np.arange(1, 32)
+RAMP_SAMPLES = 64
 
 
 def schedule():
     """Sample inputs as the bench orders them: three slow ramps, then the main ramp."""
     parts = [0.375 + 0.001 * np.arange(51), 0.54 + 0.001 * np.arange(21), 0.675 + 0.001 * np.arange(51),
-             0.35 + 0.4 / 63 * np.arange(64)]
+             0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES)]
     return np.concatenate(parts)
 
 
-def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, code_shift=0):
-    """An ideal converter's pins, on a 0.1 ns grid, with its code latency in periods."""
+def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0):
+    """An ideal converter's pins, on a 0.1 ns grid, with its code latency in periods.
+
+    ramp_shift moves the codes of the main ramp only. Shifted slow ramps would
+    lose their endpoint transitions, and the ramp error would then be NaN.
+    """
     start = 1.0e-6
     release = start + 10 * PERIOD + PERIOD / 4
     inputs = schedule()
@@ -39,7 +44,8 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, code_shift=0)
     values = np.concatenate([inputs, inputs[jumps + 1]])
     order = np.argsort(knots)
     vin = np.interp(time, knots[order], values[order], left=inputs[0])
-    codes = np.minimum(np.searchsorted(levels, inputs, side="right") + code_shift, 31)
+    codes = np.searchsorted(levels, inputs, side="right")
+    codes[-RAMP_SAMPLES:] = np.minimum(codes[-RAMP_SAMPLES:] + ramp_shift, 31)
     index = np.floor((time - first) / PERIOD + 0.5).astype(int) - latency
     shown = np.where((index >= 0) & (index < inputs.size), codes[np.clip(index, 0, inputs.size - 1)], 0)
     rising = start + PERIOD * np.arange(400)
@@ -86,9 +92,10 @@ def test_midscale_offset_and_clock_count(tmp_path):
 
 
 def test_off_by_one_converter(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, code_shift=1)
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, ramp_shift=1)
     result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    assert not result["ramp_error_lsb"] <= 0.9
+    assert np.isfinite(result["ramp_error_lsb"])
+    assert result["ramp_error_lsb"] > 0.9
 
 
 def test_missing_and_garbled_files(tmp_path):
