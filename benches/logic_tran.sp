@@ -1,4 +1,4 @@
-logic_tran: output path through all codes, and the trim search at target code 41
+logic_tran: output path through all codes, bubbles and a mid-level line, and the trim search at target code 41
 * ---------------------------------------------------------------------------
 * logic_tran.sp  Output path and calibration logic, transistor level
 * ---------------------------------------------------------------------------
@@ -12,38 +12,70 @@ logic_tran: output path through all codes, and the trim search at target code 41
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
-* Rising clock edges cross half swing at n*tclk + tedge/2. Thermometer lines
-* move 1 ns after each falling edge, as the comparators would. The output path
-* has its own copy of the clock, which stops after its last code so that the
-* rest of the search runs with those flops idle.
+* Source clock edges cross half swing at n*tclk + tedge/2 and reach the flops
+* one clock buffer later. Thermometer lines move 1 ns after each falling edge,
+* as the comparators would. The output path has its own clock, which stops
+* after edge 73 so that the rest of the search runs with those flops idle.
 .param tclk   = 10n
 .param tedge  = 100p
 .param tmove  = {tclk/2 + 1n}
 .param trst   = 12.3n
 .param tstop  = 1510n
+.param rdrive = 1k
 
 * ---------------------------------------------------------------------------
-* Supply, clock and reset
+* Supply, clocks and reset
 * ---------------------------------------------------------------------------
-vdd    vdd      0  {vdd}
-vss    vss      0  0
-vclk   clk      0  pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-bclk   clk_out  0  v = v(clk)*(time < {69*tclk + 7n})  $ stops while low, after the last read edge
-vrst   rst_n    0  pwl(0 0 {trst} 0 {trst + tedge} {vdd})
+vdd    vdd  0  {vdd}
+vss    vss  0  0
+
+vclk       clk_source   0         pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+vclk_path  path_source  0         pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk/2 - tedge} {tclk} 73)
+vrst       rst_source   0         pwl(0 0 {trst} 0 {trst + tedge} {vdd})
+rclk       clk_source   clk       {rdrive}
+rclk_path  path_source  clk_path  {rdrive}
+rrst       rst_source   rst_n     {rdrive}
+
+* Clock buffers as at the top
+xclock_path   clk_path  vss vss vdd vdd clock_path   sky130_fd_sc_hd__clkbuf_8  $ 36 flops of the output path
+xclock_logic  clk       vss vss vdd vdd clock_logic  sky130_fd_sc_hd__clkbuf_4  $ the search's 19 flops
+cw_clock_path   clock_path   vss  40f  $ wire estimate, as clock_array at the top
+cw_clock_logic  clock_logic  vss  20f  $ wire estimate, as at the top
 
 * ---------------------------------------------------------------------------
 * Thermometer code
 * ---------------------------------------------------------------------------
 * Cycle n carries code n up to 31, then 63 - n down to 0 at cycle 63, then
-* 31, 0, 31, 0. Line k is high while the code is at least k.
+* 31, 0, 31, 0. Line k is high while the code is at least k. Cycles 68 to 71
+* carry one fault each, and may read any code of the set given.
+*
+*   Cycle  Lines high                  Accepted codes
+*   68     t1 to t14, t16              14, 15, 16
+*   69     t1 to t29, t31              29, 30, 31
+*   70     t2                          0, 1, 2
+*   71     t1 to t15, t16 at vdd/2     15, 16
+*
+* Cycle 72 is code 0 again. Each line has the drive resistance and the wire
+* estimate of the top cell.
 .subckt thermometer_line out k=1
-vline out 0 pwl(0 0
-+ {k*tclk + tmove}        0      {k*tclk + tmove + tedge}        {vdd}
-+ {(64 - k)*tclk + tmove} {vdd}  {(64 - k)*tclk + tmove + tedge} 0
-+ {64*tclk + tmove}       0      {64*tclk + tmove + tedge}       {vdd}
-+ {65*tclk + tmove}       {vdd}  {65*tclk + tmove + tedge}       0
-+ {66*tclk + tmove}       0      {66*tclk + tmove + tedge}       {vdd}
-+ {67*tclk + tmove}       {vdd}  {67*tclk + tmove + tedge}       0)
+.param bubble_middle = {vdd*(k <= 16 && k != 15)}
+.param bubble_top    = {vdd*(k != 30)}
+.param bubble_bottom = {vdd*(k == 2)}
+.param mid_level     = {vdd*((k < 16) + 0.5*(k == 16))}
+vline source 0 pwl(0 0
++ {k*tclk + tmove}        0                {k*tclk + tmove + tedge}        {vdd}
++ {(64 - k)*tclk + tmove} {vdd}            {(64 - k)*tclk + tmove + tedge} 0
++ {64*tclk + tmove}       0                {64*tclk + tmove + tedge}       {vdd}
++ {65*tclk + tmove}       {vdd}            {65*tclk + tmove + tedge}       0
++ {66*tclk + tmove}       0                {66*tclk + tmove + tedge}       {vdd}
++ {67*tclk + tmove}       {vdd}            {67*tclk + tmove + tedge}       0
++ {68*tclk + tmove}       0                {68*tclk + tmove + tedge}       {bubble_middle}
++ {69*tclk + tmove}       {bubble_middle}  {69*tclk + tmove + tedge}       {bubble_top}
++ {70*tclk + tmove}       {bubble_top}     {70*tclk + tmove + tedge}       {bubble_bottom}
++ {71*tclk + tmove}       {bubble_bottom}  {71*tclk + tmove + tedge}       {mid_level}
++ {72*tclk + tmove}       {mid_level}      {72*tclk + tmove + tedge}       0)
+rline source out {rdrive}
+cwire out    0   18f
 .ends
 
 xt1  t1  thermometer_line k=1
@@ -92,7 +124,7 @@ xt31 t31 thermometer_line k=31
 .param tw3 = {tw0 + 72*tclk}
 .param tw4 = {tw0 + 96*tclk}
 .param tw5 = {tw0 + 120*tclk}
-vmid mid 0 pwl(0 0
+vmid mid_source 0 pwl(0 0
 + {tw0}          0      {tw0 + tedge}          {vdd}
 + {tw0 + tclk}   {vdd}  {tw0 + tclk + tedge}   0
 + {tw0 + 2*tclk} 0      {tw0 + 2*tclk + tedge} {vdd}
@@ -109,11 +141,12 @@ vmid mid 0 pwl(0 0
 + {tw4 + 2*tclk} {vdd}  {tw4 + 2*tclk + tedge} 0
 + {tw5}          0      {tw5 + tedge}          {vdd}
 + {tw5 + tclk}   {vdd}  {tw5 + tclk + tedge}   0)
+rmid mid_source mid {rdrive}
 
 * ---------------------------------------------------------------------------
 * Circuit
 * ---------------------------------------------------------------------------
-xthreg clk_out
+xthreg clock_path
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
@@ -132,9 +165,42 @@ xencoder
 + h17 h18 h19 h20 h21 h22 h23 h24 h25 h26 h27 h28 h29 h30 h31
 + b0 b1 b2 b3 b4 vdd vss encoder
 
-xoutreg clk_out b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 vdd vss outreg
+xoutreg clock_path b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 vdd vss outreg
 
-xcal clk rst_n mid trim0 trim1 trim2 trim3 trim4 trim5 cal cal_done cal_err vdd vss tiq_cal
+xcal clock_logic rst_n mid trim0 trim1 trim2 trim3 trim4 trim5 cal cal_done cal_err vdd vss tiq_cal
+
+* Register wires as at the top
+cw_q1   q1   0  6f
+cw_q2   q2   0  6f
+cw_q3   q3   0  6f
+cw_q4   q4   0  6f
+cw_q5   q5   0  6f
+cw_q6   q6   0  6f
+cw_q7   q7   0  6f
+cw_q8   q8   0  6f
+cw_q9   q9   0  6f
+cw_q10  q10  0  6f
+cw_q11  q11  0  6f
+cw_q12  q12  0  6f
+cw_q13  q13  0  6f
+cw_q14  q14  0  6f
+cw_q15  q15  0  6f
+cw_q16  q16  0  12f
+cw_q17  q17  0  6f
+cw_q18  q18  0  6f
+cw_q19  q19  0  6f
+cw_q20  q20  0  6f
+cw_q21  q21  0  6f
+cw_q22  q22  0  6f
+cw_q23  q23  0  6f
+cw_q24  q24  0  6f
+cw_q25  q25  0  6f
+cw_q26  q26  0  6f
+cw_q27  q27  0  6f
+cw_q28  q28  0  6f
+cw_q29  q29  0  6f
+cw_q30  q30  0  6f
+cw_q31  q31  0  6f
 
 * Output loads
 cload_d0   d0       0  10f
@@ -155,7 +221,8 @@ cload_err  cal_err  0  10f
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
-.save v(vdd) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(d0) v(d1) v(d2) v(d3) v(d4)
+.save v(vdd) v(rst_n) v(clock_path) v(clock_logic) v(b0) v(b1) v(b2) v(b3) v(b4)
++ v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal_done) v(cal_err)
 .options klu bypass=1  $ idle cells skip evaluation, to shorten the run
 .tran 1n {tstop}
@@ -166,24 +233,39 @@ run
 
 * Timing, as in the parameters above
 let period = 10n
-let edge_offset = 50p
 meas tran supply find v(vdd) at=1n
 let half = supply/2
+meas tran path_edge when v(clock_path)=$&half rise=1
+meas tran logic_edge when v(clock_logic)=$&half rise=1
+let path_offset = path_edge - period
+let logic_offset = logic_edge - period
 
 * Output codes
 * The code of cycle n is registered at edge n + 1, reaches d at edge n + 2,
-* and is read 1 ns before edge n + 3.
+* and is read 1 ns before edge n + 3. Cycles 68 to 71 accept the codes from
+* case_low to case_high.
+compose case_low  values 14 29 0 15
+compose case_high values 16 31 2 16
+let case_codes = vector(4)
 let wrong_codes = 0
 let n = 0
-while n < 68
+while n < 72
   if n < 32
-    let expected = n
+    let low = n
   else
     if n < 64
-      let expected = 63 - n
+      let low = 63 - n
     else
-      let expected = 31*(1 - (n - 2*floor(n/2)))
+      if n < 68
+        let low = 31*(1 - (n - 2*floor(n/2)))
+      else
+        let low = case_low[n - 68]
+      end
     end
+  end
+  let high = low
+  if n > 67
+    let high = case_high[n - 68]
   end
   let t_read = (n + 3)*period - 1n
   meas tran level0 find v(d0) at=$&t_read
@@ -192,14 +274,21 @@ while n < 68
   meas tran level3 find v(d3) at=$&t_read
   meas tran level4 find v(d4) at=$&t_read
   let code = (level0 gt half) + 2*(level1 gt half) + 4*(level2 gt half) + 8*(level3 gt half) + 16*(level4 gt half)
-  if code ne expected
+  if n > 67
+    let case_codes[n - 68] = code
+  end
+  if (code lt low) or (code gt high)
     let wrong_codes = wrong_codes + 1
-    echo "wrong code in cycle $&n: read $&code, expected $&expected"
+    echo "wrong code in cycle $&n: read $&code, accepted $&low to $&high"
   end
   let n = n + 1
 end
+let code_bubble_middle = case_codes[0]
+let code_bubble_top = case_codes[1]
+let code_bubble_bottom = case_codes[2]
+let code_mid_level = case_codes[3]
 
-* Search result and length
+* Search result
 let t_final = 1505n
 meas tran final0 find v(trim0) at=$&t_final
 meas tran final1 find v(trim1) at=$&t_final
@@ -207,25 +296,33 @@ meas tran final2 find v(trim2) at=$&t_final
 meas tran final3 find v(trim3) at=$&t_final
 meas tran final4 find v(trim4) at=$&t_final
 meas tran final5 find v(trim5) at=$&t_final
-meas tran error_level find v(cal_err) at=$&t_final
 let trim_code = (final0 gt half) + 2*(final1 gt half) + 4*(final2 gt half) + 8*(final3 gt half) + 16*(final4 gt half) + 32*(final5 gt half)
 let wrong_trim = trim_code ne 41
-let wrong_error = error_level gt half
 
+* Search length and error flag
+* cal_done must first read high after the 148th rising edge from the release
+* of rst_n, and cal_err must read low at every time point after the release.
+* The first high sample is found without a crossing measure, so a cal_done
+* that never rises fails the check in place of voiding the run.
 meas tran t_release when v(rst_n)=$&half rise=1
-meas tran t_done when v(cal_done)=$&half rise=1
-let first_edge = ceil((t_release - edge_offset)/period)
-let done_edge = floor((t_done - edge_offset)/period)
+let after_release = time gt t_release
+let done_high = (v(cal_done) gt half)*after_release
+let t_done = vecmin(time*done_high + 1 - done_high)
+let first_edge = ceil((t_release - logic_offset)/period)
+let done_edge = floor((t_done - logic_offset)/period)
 let cal_clocks = done_edge - first_edge + 1
+let wrong_done = cal_clocks ne 148
+let cal_err_seen = vecmax((v(cal_err) gt half)*after_release)
 
 * Encoder settling
-* Latest half-swing crossing of any b line after the rising edge before it,
-* over cycles 2 to 69, interpolated between time points.
+* Latest half-swing crossing of any b line after the buffered rising edge
+* before it, over edges 2 to 71. The mid-level case is left out, because its
+* flop may take longer to resolve.
 let points = length(time)
 let t0 = time[0,points-2]
 let t1 = time[1,points-1]
-let phase_start = t0 - edge_offset - period*floor((t0 - edge_offset)/period)
-let window = (t0 gt 2*period) and (t1 lt 70*period)
+let phase_start = t0 - path_offset - period*floor((t0 - path_offset)/period)
+let window = (t0 gt 2*period) and (t1 lt 72*period)
 let enc_delay = 0
 foreach line b0 b1 b2 b3 b4
   let line_level = v($line)
@@ -239,13 +336,20 @@ foreach line b0 b1 b2 b3 b4
   end
 end
 let enc_delay_ns = enc_delay*1e9
+let clock_delay_ns = path_offset*1e9
 
-let failures = wrong_codes + wrong_trim + wrong_error
+let failures = wrong_codes + wrong_trim + cal_err_seen + wrong_done
 echo "trim_code = $&trim_code"
 echo "wrong_codes = $&wrong_codes"
+echo "code_bubble_middle = $&code_bubble_middle"
+echo "code_bubble_top = $&code_bubble_top"
+echo "code_bubble_bottom = $&code_bubble_bottom"
+echo "code_mid_level = $&code_mid_level"
+echo "cal_clocks = $&cal_clocks"
+echo "cal_err_seen = $&cal_err_seen"
 echo "failures = $&failures"
 echo "enc_delay_ns = $&enc_delay_ns"
-echo "cal_clocks = $&cal_clocks"
+echo "clock_delay_ns = $&clock_delay_ns"
 quit
 .endc
 

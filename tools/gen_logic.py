@@ -49,16 +49,29 @@ def threg():
 
 
 def onehot():
-    out = banner("onehot.spice", "Thermometer to one-hot, 30 XOR2")
+    """Majority of three ahead of the XOR row.
+
+    A lone bubble (t14 = 1, t15 = 0, t16 = 1) makes three XORs hot, and the
+    fat tree ORs their codes into 31. Each XOR therefore compares two majority
+    outputs m_k = maj(q_k-1, q_k, q_k+1), with q0 = 1 and q32 = 0, so one bubble
+    moves the code by one at most.
+    """
+    out = banner("onehot.spice", "Thermometer to one-hot, majority of three")
     out.append(f".subckt onehot {numbered('q', 1, UNITS)} {numbered('h', 1, UNITS)} vdd vss")
+    out.append("")
+    out.append("* Bubble filter")
+    out.append(f"xm1  q1  q2      {POWER} m1  {CELL}or2_1   $ maj(1, q1, q2)")
+    for k in range(2, UNITS):
+        out.append(f"xm{k:<2d} q{k - 1:<2d} q{k:<2d} q{k + 1:<2d} {POWER} m{k:<2d} {CELL}maj3_1")
+    out.append(f"xm{UNITS} q{UNITS - 1} q{UNITS}     {POWER} m{UNITS} {CELL}and2_1  $ maj(q30, q31, 0)")
     out.append("")
     out.append("* Edge detect")
     for k in range(1, UNITS):
-        out.append(f"xx{k:<2d} q{k:<2d} q{k + 1:<2d} {POWER} h{k:<2d} {CELL}xor2_1")
+        out.append(f"xx{k:<2d} m{k:<2d} m{k + 1:<2d} {POWER} h{k:<2d} {CELL}xor2_1")
     out.append("")
     out.append("* Top line")
-    out.append(f"xb{UNITS} q{UNITS} {POWER} h{UNITS} {CELL}buf_1"
-               f"  $ keeps the h{UNITS} wire and its five NOR4 loads off q{UNITS}")
+    out.append(f"xb{UNITS} m{UNITS} {POWER} h{UNITS} {CELL}buf_1"
+               f"  $ keeps the h{UNITS} wire and its five NOR4 loads off m{UNITS}")
     out.append(".ends")
     return out
 
