@@ -49,6 +49,74 @@ xencoder  h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 h16
 +         b0 b1 b2 b3 b4 vdd vss encoder
 xoutreg   clock_logic b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 vdd vss outreg
 
+* Thermometer wires
+* Every t line takes the long end of the 60 to 120 um estimate (metal 2 at
+* 0.15 fF/um) until the array is drawn.
+cw_t1   t1   vss 18f  $ wire estimate, 120 um from the array
+cw_t2   t2   vss 18f  $ wire estimate, 120 um from the array
+cw_t3   t3   vss 18f  $ wire estimate, 120 um from the array
+cw_t4   t4   vss 18f  $ wire estimate, 120 um from the array
+cw_t5   t5   vss 18f  $ wire estimate, 120 um from the array
+cw_t6   t6   vss 18f  $ wire estimate, 120 um from the array
+cw_t7   t7   vss 18f  $ wire estimate, 120 um from the array
+cw_t8   t8   vss 18f  $ wire estimate, 120 um from the array
+cw_t9   t9   vss 18f  $ wire estimate, 120 um from the array
+cw_t10  t10  vss 18f  $ wire estimate, 120 um from the array
+cw_t11  t11  vss 18f  $ wire estimate, 120 um from the array
+cw_t12  t12  vss 18f  $ wire estimate, 120 um from the array
+cw_t13  t13  vss 18f  $ wire estimate, 120 um from the array
+cw_t14  t14  vss 18f  $ wire estimate, 120 um from the array
+cw_t15  t15  vss 18f  $ wire estimate, 120 um from the array
+cw_t16  t16  vss 18f  $ wire estimate, 120 um from the array
+cw_t17  t17  vss 18f  $ wire estimate, 120 um from the array
+cw_t18  t18  vss 18f  $ wire estimate, 120 um from the array
+cw_t19  t19  vss 18f  $ wire estimate, 120 um from the array
+cw_t20  t20  vss 18f  $ wire estimate, 120 um from the array
+cw_t21  t21  vss 18f  $ wire estimate, 120 um from the array
+cw_t22  t22  vss 18f  $ wire estimate, 120 um from the array
+cw_t23  t23  vss 18f  $ wire estimate, 120 um from the array
+cw_t24  t24  vss 18f  $ wire estimate, 120 um from the array
+cw_t25  t25  vss 18f  $ wire estimate, 120 um from the array
+cw_t26  t26  vss 18f  $ wire estimate, 120 um from the array
+cw_t27  t27  vss 18f  $ wire estimate, 120 um from the array
+cw_t28  t28  vss 18f  $ wire estimate, 120 um from the array
+cw_t29  t29  vss 18f  $ wire estimate, 120 um from the array
+cw_t30  t30  vss 18f  $ wire estimate, 120 um from the array
+cw_t31  t31  vss 18f  $ wire estimate, 120 um from the array
+
+* Register to bubble filter
+cw_q1   q1   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q2   q2   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q3   q3   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q4   q4   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q5   q5   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q6   q6   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q7   q7   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q8   q8   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q9   q9   vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q10  q10  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q11  q11  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q12  q12  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q13  q13  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q14  q14  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q15  q15  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q16  q16  vss 12f  $ wire estimate, 80 um, also to the search's mid input
+cw_q17  q17  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q18  q18  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q19  q19  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q20  q20  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q21  q21  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q22  q22  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q23  q23  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q24  q24  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q25  q25  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q26  q26  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q27  q27  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q28  q28  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q29  q29  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q30  q30  vss 6f   $ wire estimate, 40 um to three majority gates
+cw_q31  q31  vss 6f   $ wire estimate, 40 um to three majority gates
+
 * ---------------------------------------------------------------------------
 * Calibration search
 * ---------------------------------------------------------------------------
