@@ -13,8 +13,10 @@ rrail  vrail_s  vrail  1
 
 * ---- Clock and calibration --------------------------------------------------
 * Track while clk is high. Samples fall at 6.05 ns + n x 10 ns.
-vclk   clk  0  pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-vcal   cal  0  pwl(0 0 96.5n 0 96.6n {vdd} 128n {vdd} 128.1n 0)
+vclk   clk_s  0    pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+vcal   cal_s  0    pwl(0 0 96.5n 0 96.6n {vdd} 128n {vdd} 128.1n 0)
+rclk   clk_s  clk  1k
+rcal   cal_s  cal  1k
 
 * ---- Inputs -----------------------------------------------------------------
 *  cycles 0-2   0.39 V, pedestal at the bottom

@@ -13,7 +13,8 @@
 vdd    vdd      0      {vdd}
 vrail  vrail_s  0      {vrail_set}
 rrail  vrail_s  vrail  1
-vh     vh       0      pwl(0 {v_from} 2n {v_from} 2.1n {v_to})
+vsrc   vh_s     0      pwl(0 {v_from} 2n {v_from} 2.1n {v_to})
+rsrc   vh_s     vh     50
 
 * ---- Array and register loads -----------------------------------------------
 xarray  vh  vrail  vdd  0  t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
@@ -55,18 +56,18 @@ set num_threads=1
 save vh t16
 
 * ---- Rail trimmed onto T_16 = 0.55 V ----------------------------------------
-dc vh 0.35 0.75 0.0002
+dc vsrc 0.35 0.75 0.0002
 meas dc t16_a when v(t16)=half rise=1
 set t16_a = "$&t16_a"
 alterparam vrail_set = 1.5107
 reset
-dc vh 0.35 0.75 0.0002
+dc vsrc 0.35 0.75 0.0002
 meas dc t16_b when v(t16)=half rise=1
 let vrail_trim = 1.4707 + 0.04*(0.55 - $t16_a)/(t16_b - $t16_a)
 echo "vrail_trim = $&vrail_trim"
 alterparam vrail_set = $&vrail_trim
 reset
-dc vh 0.50 0.60 0.0001
+dc vsrc 0.50 0.60 0.0001
 meas dc t16_trim when v(t16)=half rise=1
 let level = t16_trim - 0.02
 set below = "$&level"
