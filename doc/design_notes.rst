@@ -94,3 +94,82 @@ logic states. At ss_cold the search's counter went from 21 to 23 in one clock, s
 clock early, and in the whole-converter run cal_done never rose. The same netlist with the default tolerance
 counts correctly and raises cal_done at clock 148. The decks keep the default, and take device bypass (which
 gave the same states) and KLU for speed.
+
+2. Corners
+==========
+
+Output path and benches
+-----------------------
+
+The 01-generator takes the majority of three neighbouring register outputs ahead of each XOR,
+m_k = maj(q_k-1, q_k, q_k+1) with q_0 = 1 and q_32 = 0, and h_k = m_k xor m_k+1. Line 1 uses an or2_1, line 31
+an and2_1, and h_31 is m_31 through a buf_1. The table below gives the figures of logic_tran at the three corners,
+from the schematic with the kit's cells at transistor level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Figure (logic_tran)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Failed checks
+     - 0
+     - 0
+     - 0
+   * - Code with t_15 low in code 16 (accepts 14 to 16)
+     - 15
+     - 15
+     - 15
+   * - Code with t_30 low in code 31 (accepts 29 to 31)
+     - 30
+     - 30
+     - 30
+   * - Code with t_2 alone high (accepts 0 to 2)
+     - 1
+     - 1
+     - 1
+   * - Code with t_16 at vdd/2 in code 15 (accepts 15 or 16)
+     - 16
+     - 16
+     - 16
+   * - Calibration clocks, found code, cal_err
+     - 148, 41, low
+     - 148, 41, low
+     - 148, 41, low
+   * - Last b line after the buffered clock edge (enc_delay_ns)
+     - 1.18
+     - 1.78
+     - 0.88
+
+1. One bubble gave a 15 LSB sparkle. With t_14 = 1, t_15 = 0 and t_16 = 1, the XOR row raised h_14 to h_16 and
+   the fat tree read 31, and with t_2 alone high it read 3 (logic_tran at tt, run once on the first cut's XOR
+   row). The majority filter fixes both, as the table shows. A Boolean evaluation of the generated onehot and
+   encoder netlists also finds that no single flipped line moves a clean code by more than one.
+
+2. The majority gate lengthens the encoder path by about 0.25 ns at tt (0.93 ns on the XOR row in the same
+   bench). The kit's Liberty at ss, -40 C and 1.76 V gives at most 0.37 ns of setup for dfxtp_1, so at ss_cold
+   the path fits the 10 ns cycle with about 7.8 ns to spare.
+
+3. logic_tran printed the search length but did not judge it, and a cal_done that never rose would have voided
+   the run through a failed crossing measure. The bench now takes the first time point with cal_done high after
+   the release of rst_n and fails unless it follows the 148th rising edge. It also fails if cal_err is high at
+   any point after the release.
+
+4. unit_tran, th_tran and logic_tran drove the IP's gates from ideal sources, and logic_tran stopped its output
+   clock with a B-source. Every stimulus now has a source impedance and 100 ps edges: 50 ohm on the held input
+   of unit_tran, and 1 kohm on the logic lines and clocks of th_tran and logic_tran. logic_tran's clocks are
+   plain pulse sources (73 pulses for the output path) into the top cell's clkbuf_8 and clkbuf_4, and its t and
+   q lines carry the top cell's wire estimates. enc_delay_ns is now timed from the buffered edge, which comes
+   0.26 ns after the start of the source edge at tt. At tt, unit_tran gives 9.16 ns at 0.25 LSB and 4.22 ns at
+   1 LSB (9.0 and 4.1 ns from the ideal source), and th_tran a track time constant of 0.52 ns, as before.
+   unit_tran and th_tran were not run at ss_cold or ff_hot with the new sources.
+
+5. The off-by-one test of the converter's post script passed on NaN. The shifted codes also moved the slow
+   ramps, which then found no T_1, so the ramp error was NaN and ``not x <= 0.9`` held. The test now shifts the
+   main ramp only and asserts a finite figure above 0.9 LSB. The shifted converter reads 4.95 LSB and the ideal
+   one 0.03 LSB.
+
+The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
+and 12 fF on q_16, which also reaches the search). adc_tran has not been run with them.

@@ -9,7 +9,7 @@ inverter and scales with that inverter's supply, so the array runs from its own 
 ```
  vin  --+--[switch]-- vh --> tiq_array: 31 x (nfet_01v8_lvt / pfet_01v8 inverter on vrail -> 3-inverter booster on vdd)
  vref --+--[switch]  th, C_hold             | t[31:1]
-        (cal)                               +--> threg: 31 flops --> onehot: 30 XOR2 --> encoder: fat tree --> outreg --> d[4:0]
+        (cal)                               +--> threg: 31 flops --> onehot: MAJ3, XOR2 --> encoder: fat tree --> outreg --> d[4:0]
  vref, ibias --> regulator --> vrail        |        q16 = mid --> tiq_cal (SAR, SystemVerilog, synthesised)
                  5T OTA, PMOS pass,          |                                   |
                  150 pF MIM, 64-tap string <-+-------------- trim[5:0] ----------+--> cal_done, cal_err
