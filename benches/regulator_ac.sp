@@ -17,12 +17,19 @@ rreference vref_source vref 100
 ibias      ibias 0 10u
 vh         vh 0 0.55
 
-vbit0 trim0 0 {vdd*(floor(trim/1)  - 2*floor(trim/2))}
-vbit1 trim1 0 {vdd*(floor(trim/2)  - 2*floor(trim/4))}
-vbit2 trim2 0 {vdd*(floor(trim/4)  - 2*floor(trim/8))}
-vbit3 trim3 0 {vdd*(floor(trim/8)  - 2*floor(trim/16))}
-vbit4 trim4 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
-vbit5 trim5 0 {vdd*(floor(trim/32) - 2*floor(trim/64))}
+* Trim bits from logic on vdd, through 1 kohm
+vbit0 bit0 0 {vdd*(floor(trim/1)  - 2*floor(trim/2))}
+vbit1 bit1 0 {vdd*(floor(trim/2)  - 2*floor(trim/4))}
+vbit2 bit2 0 {vdd*(floor(trim/4)  - 2*floor(trim/8))}
+vbit3 bit3 0 {vdd*(floor(trim/8)  - 2*floor(trim/16))}
+vbit4 bit4 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
+vbit5 bit5 0 {vdd*(floor(trim/32) - 2*floor(trim/64))}
+rbit0 bit0 trim0 1k
+rbit1 bit1 trim1 1k
+rbit2 bit2 trim2 1k
+rbit3 bit3 trim3 1k
+rbit4 bit4 trim4 1k
+rbit5 bit5 trim5 1k
 
 * ---------------------------------------------------------------------------
 * Regulator, assembled as in its subcircuit, loop broken at the OTA input
@@ -64,6 +71,7 @@ set num_threads=1
 option numdgt=7
 set phase_margin = 1000
 set gate_margin = 10
+set loop_gain = 1000
 
 * ---- Output range of the OTA -----------------------------------------------
 * The edges are where the OTA's gain falls to half its peak.
@@ -183,8 +191,13 @@ foreach tag 039 055 071
   if pm < $phase_margin
     set phase_margin = $&pm
   end
+  if dc_gain_db < $loop_gain
+    set loop_gain = $&dc_gain_db
+  end
 end
 let phase_margin_deg = $phase_margin
 echo "phase_margin_deg = $&phase_margin_deg"
+let loop_gain_db = $loop_gain
+echo "loop_gain_db = $&loop_gain_db"
 .endc
 .end

@@ -14,8 +14,8 @@
 * ---------------------------------------------------------------------------
 * Bench sources
 * ---------------------------------------------------------------------------
-* Every node starts at 0 V. The trim bits come from logic on vdd, so the
-* high bit ramps with the supply.
+* Every node starts at 0 V. The trim bits come from logic on vdd through
+* 1 kohm, so the high bit ramps with the supply.
 vsupply    vdd 0 pwl(0 0 {tramp} {vdd})
 varray     vdd_array 0 pwl(0 0 {tramp} {vdd})
 vreference vref_source 0 0.55
@@ -23,12 +23,18 @@ rreference vref_source vref 100
 ibias      ibias 0 10u
 vh         vh 0 0.55
 
-vbit0 trim0 0 0
-vbit1 trim1 0 0
-vbit2 trim2 0 0
-vbit3 trim3 0 0
-vbit4 trim4 0 0
-vbit5 trim5 0 pwl(0 0 {tramp} {vdd})
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vbit4 bit4 0 0
+vbit5 bit5 0 pwl(0 0 {tramp} {vdd})
+rbit0 bit0 trim0 1k
+rbit1 bit1 trim1 1k
+rbit2 bit2 trim2 1k
+rbit3 bit3 trim3 1k
+rbit4 bit4 trim4 1k
+rbit5 bit5 trim5 1k
 
 * ---------------------------------------------------------------------------
 * Regulator and array
@@ -50,8 +56,10 @@ tran 0.5n 1400n uic
 let band = 4m
 let t_ramp = 100n
 let t_last = 1400n
+let target = 0.55/(0.3416 + 31*0.0658/63)
 
-* Final level is the mean of the last 50 ns; settling counts from the ramp's end.
+* Final level is the mean of the last 50 ns, judged against 0.55 V over the
+* code 32 fraction. Settling counts from the ramp's end.
 meas tran final avg v(vrail) from=1350n to=1400n
 let outside = (abs(v(vrail) - final) gt band) * (time lt t_last)
 let settle_ns = (vecmax(outside*time) - t_ramp)*1e9
@@ -62,7 +70,9 @@ meas tran peak max v(vrail)
 let overshoot_mv = (peak - final)*1e3
 meas tran supply_current avg i(vsupply) from=1350n to=1400n
 let regulator_supply_ua = -supply_current*1e6
+let level_error_mv = abs(final - target)*1e3
 echo "settle_ns = $&settle_ns"
+echo "level_error_mv = $&level_error_mv"
 echo "vrail_final = $&final"
 echo "overshoot_mv = $&overshoot_mv"
 echo "regulator_supply_ua = $&regulator_supply_ua"

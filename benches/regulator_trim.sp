@@ -25,13 +25,20 @@ rreference vref_source vref 100
 ibias      ibias 0 10u
 vh         vh 0 0.35
 
-vbit0 trim0 0 0
-vbit1 trim1 0 0
-vbit2 trim2 0 0
-vbit3 trim3 0 0
-vbit4 trim4 0 pwl(0 0 {t_down} 0 {t_down + edge} {vdd} {t_back} {vdd} {t_back + edge} 0
+* Trim bits from logic on vdd, through 1 kohm with 100 ps edges
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vbit4 bit4 0 pwl(0 0 {t_down} 0 {t_down + edge} {vdd} {t_back} {vdd} {t_back + edge} 0
 +                 {t_up} 0 {t_up + edge} {vdd})
-vbit5 trim5 0 pwl(0 {vdd} {t_down} {vdd} {t_down + edge} 0 {t_back} 0 {t_back + edge} {vdd})
+vbit5 bit5 0 pwl(0 {vdd} {t_down} {vdd} {t_down + edge} 0 {t_back} 0 {t_back + edge} {vdd})
+rbit0 bit0 trim0 1k
+rbit1 bit1 trim1 1k
+rbit2 bit2 trim2 1k
+rbit3 bit3 trim3 1k
+rbit4 bit4 trim4 1k
+rbit5 bit5 trim5 1k
 
 * ---------------------------------------------------------------------------
 * Regulator and array
@@ -96,11 +103,19 @@ end
 if settle_up_ns < 0
   let settle_up_ns = 0
 end
+* Each step is judged against the ideal 0.55 V over the fraction at its codes.
 let step_down_mv = (final_down - v(vrail)[0])*1e3
 let step_up_mv = (final_up - v(vrail)[0])*1e3
+let ideal_32 = 0.55/(0.3416 + 31*0.0658/63)
+let ideal_down_mv = (0.55/(0.3416 + 47*0.0658/63) - ideal_32)*1e3
+let ideal_up_mv = (0.55/(0.3416 + 15*0.0658/63) - ideal_32)*1e3
+let step_down_error_mv = abs(step_down_mv - ideal_down_mv)
+let step_up_error_mv = abs(step_up_mv - ideal_up_mv)
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_up_ns = $&settle_up_ns"
 echo "step_down_mv = $&step_down_mv"
 echo "step_up_mv = $&step_up_mv"
+echo "step_down_error_mv = $&step_down_error_mv"
+echo "step_up_error_mv = $&step_up_error_mv"
 .endc
 .end

@@ -94,3 +94,83 @@ logic states. At ss_cold the search's counter went from 21 to 23 in one clock, s
 clock early, and in the whole-converter run cal_done never rose. The same netlist with the default tolerance
 counts correctly and raises cal_done at clock 148. The decks keep the default, and take device bypass (which
 gave the same states) and KLU for speed.
+
+2. Corners
+==========
+
+2.1 Regulator
+-------------
+
+The figures below come from the schematic with the present array as load, from ``signoff sim`` at tt, ss_cold and
+ff_hot with ``--samples 0`` unless a sample count is named. Attempts 1 to 3 were run on netlists that are not
+committed, and their sizes are given in full.
+
+1. The string ends were 0.35 um wide segments, with more mismatch per ohm than the taps and their own ratio of
+   head to body resistance. The string is now 957 identical units of res_high_po, 10 um by 1 um (75 ohm), with
+   327 below tap 0 and 567 above tap 63, so tap k sits at (327 + k)/957 of vrail, within 0.03 % of the
+   specified fraction. The short unit was chosen because the string's capacitance to substrate grows with the
+   unit's length, and with 5.73 um by 2.4 um units the phase margin at tt fell to 30 degrees. A 1.25 pF speed-up
+   capacitor from vrail to tap 64 gave 72 to 81 degrees in a scratch deck at tt, against 30 and 57 degrees with
+   0.29 and 4 pF.
+
+2. The start-up and trim benches drove the trim bits from ideal sources and could not see a wrong level. The bits
+   now come through 1 kohm with 100 ps edges, regulator_startup prints ``level_error_mv`` against 0.55 V over the
+   code 32 fraction, and regulator_trim prints the error of each 16-code step against the ideal difference. A
+   first version of the trim deck left the trim nodes floating, and the step checks caught it at once
+   (both steps 0 mV, errors 62.9 and 68.8 mV at tt).
+
+3. Attempt 1, high DC gain in the five-transistor OTA. Pair pfet_01v8_lvt 40/10, mirror nfet_01v8 4/8, tail
+   20 uA, pass as in the first cut, no lag network (scratch deck, 10 plates of decap). The DC loop gain reached
+   61.6 dB at tt, code 0, but the phase margin was -54 to +62 degrees over the corners, with -42 degrees at tt.
+   The rail error was still -5 to -23 mV, because the mirror sat at 0.92 V against a gate near 0.53 V and the
+   gain was only about 190. Cause: with the dominant pole at vrail, the gate pole must exceed the loop's DC
+   gain times the rail pole, and the array's own conductance (up to 2.5 mS at ff_hot, vh = 0.71 V) puts the
+   rail pole near 2.6 MHz. A DC loop gain of 52 dB would then need a gate pole near 1 GHz.
+
+4. Attempt 2, lag network at the OTA output. Pair pfet_01v8_lvt two 40/5 fingers a side, mirror nfet_01v8 two
+   40/4 fingers a side, tail 30 uA, pass five hvt fingers of 10/0.35, 49 kohm (res_high_po 1/150) and 12.8 pF
+   in series from the gate to vss, tap tree NMOS 4/0.15. The DC gain rises to about 200 while the gain near
+   crossover stays near 7. Figures: rail error 2.9 mV at tt, 10.3 mV at ss_cold and 11.7 mV at ff_hot; load
+   regulation 1.5, 0.1 and 10.1 mV; sigma of vrail at code 32 2.54 mV over 30 samples at tt; phase margin
+   48 to 54 degrees at tt; DC loop gain 30 to 59 dB at tt. The slow tail of the lag made trim settling 408 ns
+   down and 420 ns up, and start-up 1208 ns with the rail still 37 mV off at tt, so two locked rows were lost.
+   The corner errors remain because the pass gate spans 0.26 V at ss_cold to 0.82 V at ff_hot while the mirror
+   sits near 0.7 V, and near either end of that range the OTA's gain collapses. The lag network is also outside
+   the regulator's fixed topology.
+
+5. Attempt 3, a larger pair at low gain. Pair pfet_01v8_lvt two 20/2.5 fingers a side, mirror nfet_01v8 two
+   30/0.3 fingers a side, tail 80 uA, 12 plates of decap (186 pF), no lag network. OTA gain 18.7 to 24.6.
+   Figures: rail error 14.8 mV at tt, 48.4 mV at ss_cold and 45.2 mV at ff_hot; phase margin 47 to 61 degrees;
+   trim settling 143 and 176 ns at tt; gate margin 52 mV at ff_hot, where the larger pair lowered the OTA's
+   ceiling to 873 mV. The locked gate margin row was lost.
+
+6. The committed regulator keeps the first cut's OTA, pass device, bleed and decap with the new string, so the
+   locked rows stay met.
+
+The table below gives the committed regulator's figures (regulator_dc, regulator_ac, regulator_startup and
+regulator_trim). Sigma is over 30 mismatch samples at tt.
+
+=========================================  =====  =============  =============  ============
+Figure                                     Limit  tt             ss_cold        ff_hot
+=========================================  =====  =============  =============  ============
+Error at code 0, vh 0.35 / 0.75 V (mV)     4      -22.9 / -22.6  -62.0 / -62.0  35.6 / 26.7
+Error at code 32, vh 0.35 / 0.75 V (mV)    4      -25.8 / -26.3  -68.4 / -68.4  37.1 / 12.1
+Error at code 63, vh 0.35 / 0.75 V (mV)    4      -30.3 / -37.9  -77.8 / -77.9  36.3 / -19.5
+Load regulation, worst code (mV)           1      7.68           0.09           55.8
+Sigma of vrail at code 32 (mV)             3      26.5
+DC loop gain, least (dB)                   52     15.3           21.2           6.1
+Phase margin, least (deg)                  45     68.5           74.2           73.2
+Gate margin (mV)                           100    282            106            116
+Start-up time (ns)                         1000   254            407            159
+Start-up level error (mV)                  4      30.8           68.7           3.9
+Trim settling down / up (ns)               200    162 / 149      200 / 195      150 / 135
+Trim step error down / up (mV)             4      1.5 / 1.9      3.4 / 4.0      0.8 / 0.4
+Regulator supply, code 32, vh 0.35 V (uA)         286            280            318
+=========================================  =====  =============  =============  ============
+
+The rail error, load regulation, sigma, DC loop gain and start-up level rows are missed. The three attempts show
+that, with the five-transistor OTA and this array as load, the DC gain that the error, load regulation and loop
+gain rows need cannot be had together with the phase margin, the trim settling time and the gate margin. A lag
+network at the OTA output (attempt 2) meets the error and sigma rows at tt but not at the corners, and costs trim
+settling and start-up time. Meeting every row needs a change of topology, for example a second gain stage or a
+gate buffer with its own compensation.

@@ -68,18 +68,40 @@ xcap9    vrail vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88 $ as xcap0
 * ---------------------------------------------------------------------------
 * Trim string
 * ---------------------------------------------------------------------------
-* Eight unit segments of 209 ohm. Every tap step uses the same geometry, so
-* the steps stay equal at every corner.
+* One unit segment of 75 ohm makes the whole string, ends included, so every
+* ratio holds over the corners and each unit adds its own mismatch draw. The
+* short unit keeps the string's capacitance to substrate low.
+.subckt regulator_unit a b vss
+xunit    a b vss sky130_fd_pr__res_high_po w=10 l=1 $ 75 ohm, wide for matching, short for low capacitance
+.ends regulator_unit
+
+* Eight units with their taps
 .subckt regulator_string8 a0 a1 a2 a3 a4 a5 a6 a7 a8 vss
-xunit0   a0 a1 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ 209 ohm, the widest poly keeps the head share lowest
-xunit1   a1 a2 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
-xunit2   a2 a3 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
-xunit3   a3 a4 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
-xunit4   a4 a5 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
-xunit5   a5 a6 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
-xunit6   a6 a7 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
-xunit7   a7 a8 vss sky130_fd_pr__res_high_po w=5.73 l=2.4 $ as xunit0
+xu0      a0 a1 vss regulator_unit
+xu1      a1 a2 vss regulator_unit
+xu2      a2 a3 vss regulator_unit
+xu3      a3 a4 vss regulator_unit
+xu4      a4 a5 vss regulator_unit
+xu5      a5 a6 vss regulator_unit
+xu6      a6 a7 vss regulator_unit
+xu7      a7 a8 vss regulator_unit
 .ends regulator_string8
+
+* Eight and 64 units in series, for the ends
+.subckt regulator_run8 a b vss
+xs       a n1 n2 n3 n4 n5 n6 n7 b vss regulator_string8
+.ends regulator_run8
+
+.subckt regulator_run64 a b vss
+xr0      a  n1 vss regulator_run8
+xr1      n1 n2 vss regulator_run8
+xr2      n2 n3 vss regulator_run8
+xr3      n3 n4 vss regulator_run8
+xr4      n4 n5 vss regulator_run8
+xr5      n5 n6 vss regulator_run8
+xr6      n6 n7 vss regulator_run8
+xr7      n7 b  vss regulator_run8
+.ends regulator_run64
 
 * ---------------------------------------------------------------------------
 * Tap tree
@@ -112,13 +134,26 @@ xp       y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * ---------------------------------------------------------------------------
 * Divider: string and tree
 * ---------------------------------------------------------------------------
-* Tap k sits at fraction 0.3416 + k x 0.0658/63 of vrail. Code c selects
-* tap 63 - c, so a trim bit that is high picks the lower branch.
+* 957 units: 327 below tap 0, 63 between taps 0 and 63, 567 above. Tap k sits
+* at fraction (327 + k)/957 of vrail, within 0.03 % of 0.3416 + k x 0.0658/63.
+* Code c selects tap 63 - c, so a trim bit that is high picks the lower branch.
 .subckt regulator_divider vrail trim0 trim1 trim2 trim3 trim4 trim5 fb vdd vss
-xbottom0 vss r1  vss sky130_fd_pr__res_high_po w=0.35 l=16.18 $ 327.08 units of 209 ohm in four segments
-xbottom1 r1  r2  vss sky130_fd_pr__res_high_po w=0.35 l=16.18 $ as xbottom0
-xbottom2 r2  r3  vss sky130_fd_pr__res_high_po w=0.35 l=16.18 $ as xbottom0
-xbottom3 r3  t0  vss sky130_fd_pr__res_high_po w=0.35 l=16.18 $ as xbottom0
+
+* Bottom, 327 units
+xbot0    vss r1  vss regulator_run64
+xbot1    r1  r2  vss regulator_run64
+xbot2    r2  r3  vss regulator_run64
+xbot3    r3  r4  vss regulator_run64
+xbot4    r4  r5  vss regulator_run64
+xbot5    r5  r6  vss regulator_unit
+xbot6    r6  r7  vss regulator_unit
+xbot7    r7  r8  vss regulator_unit
+xbot8    r8  r9  vss regulator_unit
+xbot9    r9  r10 vss regulator_unit
+xbot10   r10 r11 vss regulator_unit
+xbot11   r11 t0  vss regulator_unit
+
+* Taps
 xs0      t0  t1  t2  t3  t4  t5  t6  t7  t8  vss regulator_string8
 xs1      t8  t9  t10 t11 t12 t13 t14 t15 t16 vss regulator_string8
 xs2      t16 t17 t18 t19 t20 t21 t22 t23 t24 vss regulator_string8
@@ -127,17 +162,32 @@ xs4      t32 t33 t34 t35 t36 t37 t38 t39 t40 vss regulator_string8
 xs5      t40 t41 t42 t43 t44 t45 t46 t47 t48 vss regulator_string8
 xs6      t48 t49 t50 t51 t52 t53 t54 t55 t56 vss regulator_string8
 xs7      t56 t57 t58 t59 t60 t61 t62 t63 t64 vss regulator_string8
-xtop0    t64 r5  vss sky130_fd_pr__res_high_po w=0.35 l=18.83 $ 566.42 units in six segments, 200 kohm string in all
-xtop1    r5  r6  vss sky130_fd_pr__res_high_po w=0.35 l=18.83 $ as xtop0
-xtop2    r6  r7  vss sky130_fd_pr__res_high_po w=0.35 l=18.83 $ as xtop0
-xtop3    r7  r8  vss sky130_fd_pr__res_high_po w=0.35 l=18.83 $ as xtop0
-xtop4    r8  r9  vss sky130_fd_pr__res_high_po w=0.35 l=18.83 $ as xtop0
-xtop5    r9  vrail vss sky130_fd_pr__res_high_po w=0.35 l=18.83 $ as xtop0
 
-* The string's capacitance to substrate and the OTA input put a pole at the
-* taps within a decade of the loop's unity gain. The speed-up capacitor across
-* the upper part cancels it.
-xspeed   vrail t64 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF gave the best phase margin
+* Top, 566 units above t64
+xtop0    t64 q1  vss regulator_run64
+xtop1    q1  q2  vss regulator_run64
+xtop2    q2  q3  vss regulator_run64
+xtop3    q3  q4  vss regulator_run64
+xtop4    q4  q5  vss regulator_run64
+xtop5    q5  q6  vss regulator_run64
+xtop6    q6  q7  vss regulator_run64
+xtop7    q7  q8  vss regulator_run64
+xtop8    q8  q9  vss regulator_run8
+xtop9    q9  q10 vss regulator_run8
+xtop10   q10 q11 vss regulator_run8
+xtop11   q11 q12 vss regulator_run8
+xtop12   q12 q13 vss regulator_run8
+xtop13   q13 q14 vss regulator_run8
+xtop14   q14 q15 vss regulator_unit
+xtop15   q15 q16 vss regulator_unit
+xtop16   q16 q17 vss regulator_unit
+xtop17   q17 q18 vss regulator_unit
+xtop18   q18 q19 vss regulator_unit
+xtop19   q19 vrail vss regulator_unit
+
+* The string's capacitance to substrate puts a pole at the taps near the
+* loop's unity gain. The speed-up capacitor across the upper part cancels it.
+xspeed   vrail t64 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, best margin of 0.29, 1.25 and 4 pF
 
 xi0      trim0 trim0b vdd vss regulator_inv
 xi1      trim1 trim1b vdd vss regulator_inv
