@@ -19,19 +19,26 @@
 .param trelease   = {tclock + 10*period + period/4}
 .param tsample    = {tclock + 162*period + period/2 + edge/2}
 
-* Slow ramps at 0.1 LSB a sample across T_1, T_16 and T_31, then the main ramp.
-* The main ramp starts after three samples at its first level, so its first
-* code does not carry the settling of the full-scale step that comes before.
-.param slow       = 1m
-.param low_start  = 0.37      low_count  = 60
-.param mid_start  = 0.54      mid_count  = 20
-.param high_start = 0.67      high_count = 60
-.param ramp_start = 0.35      ramp_step  = {0.4/63}   settle = 3
-.param n_mid      = {low_count + 1}
-.param n_high     = {n_mid + mid_count + 1}
+* Slow ramps across T_1, T_16 and T_31, the main ramp, then a near-Nyquist
+* sine for the power figure. T_1 and T_31 move with the endpoint LSB, from
+* about 7 mV at ss_cold to 15 mV at ff_hot, so the outer ramps run 2 mV a
+* sample over 160 mV. Each part starts with samples held at its first level,
+* so a code that is still settling from the step before is not read as a
+* transition.
+.param slow       = 2m       fine       = 1m
+.param low_start  = 0.30     low_count  = 80
+.param mid_start  = 0.535    mid_count  = 30
+.param high_start = 0.64     high_count = 80
+.param ramp_start = 0.35     ramp_step  = {0.4/63}
+.param settle     = 4
+.param sine_count = 32       sine_cycles = 15
+.param n_low      = {settle}
+.param n_mid      = {n_low + low_count + 1 + settle}
+.param n_high     = {n_mid + mid_count + 1 + settle}
 .param n_ramp     = {n_high + high_count + 1 + settle}
 .param n_last     = {n_ramp + 63}
-.param tstop      = {tsample + (n_last + 2.5)*period}
+.param n_sine     = {n_last + 1 + settle}
+.param tstop      = {tsample + (n_sine + sine_count + 2.5)*period}
 
 * ---------------------------------------------------------------------------
 * Bench sources, each through its own source impedance
@@ -47,21 +54,24 @@ rreference vref_source vref 100
 ibias     ibias 0 10u
 
 * The input changes a tenth of a period after a sampling edge, so the next
-* track phase settles onto the new level.
-vinput    vin_source 0 pwl(
-+ 0                                        {low_start}
-+ {tsample}                                {low_start}
-+ {tsample + low_count*period}             {low_start + low_count*slow}
-+ {tsample + (low_count + 0.2)*period}     {mid_start}
-+ {tsample + n_mid*period}                 {mid_start}
-+ {tsample + (n_mid + mid_count)*period}   {mid_start + mid_count*slow}
+* track phase settles onto the new level. The sine sits on top of the last
+* ramp level and starts after the settle samples.
+vinput    vin_ramp 0 pwl(
++ 0                                            {low_start}
++ {tsample + n_low*period}                     {low_start}
++ {tsample + (n_low + low_count)*period}       {low_start + low_count*slow}
++ {tsample + (n_low + low_count + 0.2)*period} {mid_start}
++ {tsample + n_mid*period}                     {mid_start}
++ {tsample + (n_mid + mid_count)*period}       {mid_start + mid_count*fine}
 + {tsample + (n_mid + mid_count + 0.2)*period} {high_start}
-+ {tsample + n_high*period}                {high_start}
-+ {tsample + (n_high + high_count)*period} {high_start + high_count*slow}
++ {tsample + n_high*period}                    {high_start}
++ {tsample + (n_high + high_count)*period}     {high_start + high_count*slow}
 + {tsample + (n_high + high_count + 0.2)*period} {ramp_start}
-+ {tsample + n_ramp*period}                {ramp_start}
-+ {tsample + n_last*period}                {ramp_start + 63*ramp_step}
++ {tsample + n_ramp*period}                    {ramp_start}
++ {tsample + n_last*period}                    {ramp_start + 63*ramp_step}
++ {tsample + (n_last + 0.2)*period}            0.55
 + )
+vsine     vin_source vin_ramp sin(0 0.16 {sine_cycles/(sine_count*period)} {tsample + n_sine*period - period/4})
 rinput    vin_source vin 50
 
 * ---------------------------------------------------------------------------
@@ -88,6 +98,7 @@ cload6 cal_err 0 10f
 * The analysis runs once, from the control block, and quit stops batch mode
 * from running the .tran line a second time.
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

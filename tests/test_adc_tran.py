@@ -15,16 +15,26 @@ PERIOD = 10e-9
 VDD = 1.8
 IDEAL = 0.39 + LSB * np.arange(1, 32)
 RAMP_SAMPLES = 64
+SETTLE = 4
+SINE_SAMPLES = 32
 
 
-def schedule():
-    """Sample inputs as the bench orders them: three slow ramps, then the main ramp."""
-    parts = [0.375 + 0.001 * np.arange(51), 0.54 + 0.001 * np.arange(21), 0.675 + 0.001 * np.arange(51),
-             0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES)]
+def schedule(sine_amplitude=0.16):
+    """Sample inputs as the bench orders them: three slow ramps, the main ramp and the sine, each after settle samples."""
+    sine = 0.55 + sine_amplitude * np.sin(2 * np.pi * 15 / SINE_SAMPLES * (np.arange(SINE_SAMPLES + 2) + 0.25))
+    parts = [np.full(SETTLE, 0.30), 0.30 + 0.002 * np.arange(81), np.full(SETTLE, 0.535), 0.535 + 0.001 * np.arange(31),
+             np.full(SETTLE, 0.64), 0.64 + 0.002 * np.arange(81), np.full(SETTLE, 0.35),
+             0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES), np.full(SETTLE, 0.55), sine]
     return np.concatenate(parts)
 
 
-def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0):
+def main_ramp():
+    """Indices of the main ramp's samples in the schedule."""
+    first = 4 * SETTLE + 81 + 31 + 81
+    return slice(first, first + RAMP_SAMPLES)
+
+
+def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0, sine_amplitude=0.16, cut=0):
     """An ideal converter's pins, on a 0.1 ns grid, with its code latency in periods.
 
     ramp_shift moves the codes of the main ramp only. Shifted slow ramps would
@@ -32,7 +42,8 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0)
     """
     start = 1.0e-6
     release = start + 10 * PERIOD + PERIOD / 4
-    inputs = schedule()
+    inputs = schedule(sine_amplitude)
+    inputs = inputs[:inputs.size - cut]
     first = start + 162 * PERIOD + PERIOD / 2
     stop = first + (inputs.size + 2.5) * PERIOD
     time = np.arange(0, stop, 0.1e-9)
@@ -45,7 +56,7 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0)
     order = np.argsort(knots)
     vin = np.interp(time, knots[order], values[order], left=inputs[0])
     codes = np.searchsorted(levels, inputs, side="right")
-    codes[-RAMP_SAMPLES:] = np.minimum(codes[-RAMP_SAMPLES:] + ramp_shift, 31)
+    codes[main_ramp()] = np.minimum(codes[main_ramp()] + ramp_shift, 31)
     index = np.floor((time - first) / PERIOD + 0.5).astype(int) - latency
     shown = np.where((index >= 0) & (index < inputs.size), codes[np.clip(index, 0, inputs.size - 1)], 0)
     rising = start + PERIOD * np.arange(400)
@@ -65,16 +76,31 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0)
 def test_ideal_converter(tmp_path):
     write_waveforms(tmp_path / adc_tran.WAVEFORMS)
     result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    assert result["ramp_error_lsb"] <= 0.05
+    # The outer ramps step 2 mV, so each endpoint is known to 1 mV, and an ideal
+    # converter reads at most 0.1 LSB of ramp error at a 10 mV LSB.
+    assert result["ramp_error_lsb"] <= 0.1
     assert result["mid_error_lsb"] <= 0.051
-    assert result["t1_v"] == pytest.approx(0.40, abs=0.0006)
-    assert result["t31_v"] == pytest.approx(0.70, abs=0.0006)
+    assert result["t1_v"] == pytest.approx(0.40, abs=0.0011)
+    assert result["t31_v"] == pytest.approx(0.70, abs=0.0011)
     assert result["cal_clocks"] == 148
     assert result["trim_code"] == 41
     assert result["period_ns"] == pytest.approx(10.0, abs=0.01)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
     assert result["vrail_ripple_mv"] == pytest.approx(4.0, abs=0.1)
     assert result["vrail_v"] == pytest.approx(1.47, abs=1e-4)
+    assert result["vrail_ramp_span_mv"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_power_needs_a_full_scale_sine(tmp_path):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, sine_amplitude=0.05)
+    with pytest.raises(MeasureError):
+        adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+
+
+def test_run_that_ends_early(tmp_path):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, cut=20)
+    with pytest.raises(MeasureError):
+        adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
 
 
 def test_wrong_latency_is_seen(tmp_path):
@@ -88,7 +114,7 @@ def test_midscale_offset_and_clock_count(tmp_path):
     result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
     assert result["mid_error_lsb"] == pytest.approx(0.7, abs=0.06)
     assert result["cal_clocks"] == 161
-    assert result["ramp_error_lsb"] <= 0.05
+    assert result["ramp_error_lsb"] <= 0.1
 
 
 def test_off_by_one_converter(tmp_path):

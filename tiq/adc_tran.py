@@ -15,10 +15,13 @@ from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, code_transition, pr
 WAVEFORMS = "adc_tran.dat"
 COLUMNS = ["vin", "clk", "rst_n", "cal_done", "cal_err", "vdd", *(f"d{bit}" for bit in range(5)),
            *(f"trim{bit}" for bit in range(6)), "supply_current", "vrail"]
-SLOW_STEP = 0.1 * LSB
+OUTER_STEP = 0.002
+MID_STEP = 0.001
 RAMP_SAMPLES = 64
 RAMP_STEP = 0.40 / (RAMP_SAMPLES - 1)
-SLOW_CODES = (1, 16, UNITS)
+SETTLE = 4
+SINE_SAMPLES = 32
+SINE_SPAN = 0.25
 
 
 # ---------------------------------------------------------------------------
@@ -105,19 +108,28 @@ def calibration_clocks(waves):
     return int(np.sum((clocks > release[0]) & (clocks <= done[0])))
 
 
-def figures(waves):
-    edges, inputs, codes, period = samples(waves)
-    slow = [run for run in runs(inputs, SLOW_STEP, 0.2) if run[1] - run[0] >= 10]
-    ramp = [run for run in runs(inputs, RAMP_STEP, 0.05) if run[1] - run[0] >= RAMP_SAMPLES - 1]
-    if len(slow) != len(SLOW_CODES) or len(ramp) != 1:
-        raise MeasureError(f"found {len(slow)} slow ramps and {len(ramp)} main ramps, not {len(SLOW_CODES)} and 1")
+def slow_transitions(inputs, codes):
+    """T_1 and T_31 from the two outer slow ramps, T_16 from the fine one, nan where a ramp misses."""
+    outer = [run for run in runs(inputs, OUTER_STEP, 0.2) if run[1] - run[0] >= 10]
+    middle = [run for run in runs(inputs, MID_STEP, 0.2) if run[1] - run[0] >= 10]
+    if len(outer) != 2 or len(middle) != 1:
+        raise MeasureError(f"found {len(outer)} outer and {len(middle)} middle slow ramps, not 2 and 1")
     found = {}
-    for (first, last), code in zip(slow, SLOW_CODES):
+    for (first, last), code in zip([outer[0], middle[0], outer[1]], (1, 16, UNITS)):
         try:
             found[code] = code_transition(inputs[first:last + 1], codes[first:last + 1], code)
         except MeasureError as error:
             print(f"note: {error}")
             found[code] = math.nan
+    return found, outer[0][0]
+
+
+def figures(waves):
+    edges, inputs, codes, period = samples(waves)
+    found, slow_first = slow_transitions(inputs, codes)
+    ramp = [run for run in runs(inputs, RAMP_STEP, 0.05) if run[1] - run[0] >= RAMP_SAMPLES - 1]
+    if len(ramp) != 1:
+        raise MeasureError(f"found {len(ramp)} main ramps, not 1")
     first, last = ramp[0][0], ramp[0][0] + RAMP_SAMPLES - 1
     result = {"t1_v": found[1], "t16_v": found[16], "t31_v": found[UNITS]}
     if math.isfinite(found[1]) and math.isfinite(found[UNITS]):
@@ -132,7 +144,13 @@ def figures(waves):
                                   for bit in range(6)))
     result["cal_err"] = int(np.interp(end, waves["time"], waves["cal_err"]) > 0.5 * waves["vdd"][-1])
     result["period_ns"] = period * 1e9
-    result |= supply_figures(waves, edges[slow[0][0]], end, edges[first])
+    sine = last + 1 + SETTLE
+    if sine + SINE_SAMPLES > edges.size:
+        raise MeasureError(f"the run ends {sine + SINE_SAMPLES - edges.size} samples short of the sine")
+    window = inputs[sine:sine + SINE_SAMPLES]
+    if np.ptp(window) < SINE_SPAN:
+        raise MeasureError(f"the sine's samples span {np.ptp(window) * 1e3:.0f} mV, not full scale")
+    result |= supply_figures(waves, edges[sine], edges[sine + SINE_SAMPLES - 1] + period, edges[first], end)
     return result
 
 
@@ -145,14 +163,15 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(values[inside], span) / (span[-1] - span[0]))
 
 
-def supply_figures(waves, start, stop, ramp):
-    """Power over the conversion samples after calibration, and the rail over the main ramp."""
+def supply_figures(waves, start, stop, ramp_first, ramp_last):
+    """Power and rail ripple over the near-Nyquist sine, and the rail's span over the main ramp."""
     time = waves["time"]
     power = -window_mean(time, waves["supply_current"] * waves["vdd"], start, stop)
-    inside = (time >= ramp) & (time <= stop)
-    rail = waves["vrail"][inside]
+    sine = (time >= start) & (time <= stop)
+    ramp = (time >= ramp_first) & (time <= ramp_last)
     return {"power_mw": power * 1e3, "vrail_v": window_mean(time, waves["vrail"], start, stop),
-            "vrail_ripple_mv": float(np.ptp(rail)) * 1e3}
+            "vrail_ripple_mv": float(np.ptp(waves["vrail"][sine])) * 1e3,
+            "vrail_ramp_span_mv": float(np.ptp(waves["vrail"][ramp])) * 1e3}
 
 
 def main(folder):

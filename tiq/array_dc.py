@@ -51,6 +51,7 @@ xarray     vh vrail vdd 0 {taps} tiq_array
 
 .option klu bypass=1
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
@@ -173,6 +174,7 @@ def figures(folder, half, log):
 
     result = {
         "found_code": int(found[0]),
+        "search_pinned": int(int(found[0]) in (0, 63)),
         "t16_code32_v": levels_before[15],
         "t16_found_v": levels_after[15],
         "vrail_code32_v": rail_at(before, REFERENCE),
