@@ -320,3 +320,44 @@ gain rows need cannot be had together with the phase margin, the trim settling t
 network at the OTA output (attempt 2) meets the error and sigma rows at tt but not at the corners, and costs trim
 settling and start-up time. Meeting every row needs a change of topology, for example a second gain stage or a
 gate buffer with its own compensation.
+
+2.4 Comparator array
+--------------------
+
+The first cut's unit 16 needed an ideal rail of 1.471, 1.564 and 1.319 V at tt, ss_cold and ff_hot, and decided
+in 26.7 ns at 0.25 LSB overdrive at ss_cold. The sizing law was changed to first stages of one length each
+(nfet_01v8_lvt 0.3 um, pfet_01v8 0.15 um), with the widths set by ``tools/unit_table.py`` so that both devices
+carry one current at T_k. Short devices of fixed length shift alike over the corners, so unit 16 needs nearly one
+rail everywhere. The attempts below were run with ``signoff sim`` on unit_dc (ideal rail) and array_dc (with the
+regulator), from the schematic, at tt, ss_cold and ff_hot. Units whose PMOS would fall under its floor width keep
+that width and lengthen instead.
+
+1. Attempt 1, 36 uA at the transition and the NMOS up to 36 um (33 um in a second run), PMOS floor 1 um.
+   Unit 16 needs 1.472, 1.515 and 1.458 V and decides in 7.2 ns at 0.25 LSB and 3.7 ns at 1 LSB at ss_cold
+   (unit_tran). At the trimmed rail the endpoint LSB is 6.7 and 16.5 mV at ss_cold and ff_hot, the INL 3.0 and
+   3.3 LSB and the DNL 1.06 LSB at ss_cold, where units 5 and 6 straddle the kit's 0.25 um PMOS length bin. The
+   array draws 0.9 mA at tt and 3.4 mA at ff_hot with vh at 0.71 V, against which the regulator's rail falls to
+   1.356 V at code 32 at ff_hot. The search then pins at code 63 there (array_dc).
+
+2. Attempt 2, the same law designed on a rail of 1.42 V with a PMOS floor of 0.42 um. Unit 16 needs 1.419, 1.489
+   and 1.349 V, and the INL at the trimmed rail is still 2.0 and 2.6 LSB at ss_cold and ff_hot.
+
+3. Attempt 3, the first cut's law (both devices 4 um2, lengths set for one current) on a rail of 1.51 V, at 4.8
+   and 9 uA. The INL at the trimmed rail is 0.37 to 0.51 LSB at both corners and the DNL at most 0.15 LSB, but
+   unit 16 needs 1.510, 1.601 and 1.372 V (4.8 uA), a spread of 229 mV against the 260 mV of trim, so the
+   regulator's own corner error leaves ss_cold and ff_hot out of reach. A PMOS held at 0.26 um instead of
+   0.15 um could not place the upper transitions at all on a 1.47 V rail (T_31 stops at 0.635 V with an 80 um
+   PMOS).
+
+4. The committed table takes attempt 1's law at 13 uA with the NMOS up to 13 um and a PMOS floor of 0.42 um.
+   Unit 16 needs 1.471, 1.500 and 1.496 V with an ideal rail, and the search on the regulator ends at codes 43,
+   56 and 45 (array_dc), clear of both ends. DNL is 0.15, 0.52 and 0.46 LSB. The array draws at most 0.3 mA at
+   tt and 1.1 mA at ff_hot (vh = 0.71 V, unit_dc).
+
+The INL at ss_cold and ff_hot is not fixed: 2.4 and 3.5 LSB at the found code (array_dc), and 3.6 LSB at ff_hot with
+an ideal rail (unit_dc). Its cause is that each unit's transition is set by whichever device sits nearer threshold
+there. The low units' NMOS runs in weak inversion at T_k and the high units' PMOS does, so a shift of the two
+devices' thresholds at a corner moves the two ends of the array by different amounts, and the spacing changes from
+one end to the other (in attempt 1 at ss_cold, about 8.7 mV a code below unit 11 and 5.9 mV above it). The first
+cut's long devices hold both devices near weak inversion and so track better, but they spread unit 16's rail over
+the corners by more than the trim covers. The ramp row at ss_cold and ff_hot depends on this INL.

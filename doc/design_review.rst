@@ -147,3 +147,68 @@ downward step. At the least array load (vh = 0.35 V) trim 32 to 16 settles to 1 
 tt, ss_cold and ff_hot, and 32 to 48 in 89.7, 91.0 and 102.9 ns (regulator_trim), within the 200 ns of 20 clocks.
 The rows trim_settle_down and trim_settle_up keep the case. The search decides on a comparison registered 21.5
 clocks after each trim change, which leaves 1.5 clocks of margin.
+
+5. Review of the first cut
+==========================
+
+The first cut was read block by block, with its benches, measurements and documents, and its tt run was repeated
+from a clean clone. The six cases below were found. Figures come from the schematic through ``signoff sim`` unless
+a row says otherwise, and the cases still open stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - The regulator's static error pins the search. At code 32 the rail is 26 mV low at tt, 68 mV low at
+       ss_cold and 37 mV high at ff_hot, because the OTA's gain is about 15 and at ss_cold its output sits near
+       its floor.
+     - Serious
+     - Open. Three attempts at a higher gain within the five-transistor OTA lost the phase margin, the trim
+       settling time or the gate margin (design notes, section 2.3). The array was resized so that the search
+       lands clear of both ends in spite of the error (R3).
+     - regulator_error, load_regulation and loop_gain rows of regulator_dc and regulator_ac at every corner,
+       all pending.
+   * - R2
+     - The regulator's mismatch takes two thirds of the trim range: sigma(vrail) is 26 mV at code 32 over 30
+       samples at tt.
+     - Serious
+     - Partly fixed. The string, ends included, is one repeated res_high_po unit. The OTA's pair and mirror are
+       unchanged, since the larger ones of attempt 2 cost trim settling and start-up time, and sigma stays
+       26.5 mV.
+     - regulator_sigma (30 samples at tt, pending), and found_code_mismatch and search_pinned over the 30 samples
+       of mismatch_yield at ss_cold.
+   * - R3
+     - The array is centred on tt, not on the corners: with an ideal rail unit 16 needs 1.319 V at ff_hot, below
+       code 0, and 1.564 V at ss_cold.
+     - Serious
+     - Fixed. Every first stage now has one NMOS length and, above unit 10, one PMOS length, so unit 16 needs
+       1.471, 1.500 and 1.496 V (unit_dc), and the search ends at codes 43, 56 and 45 (array_dc). The cost is INL
+       at ss_cold and ff_hot (design notes, section 2.4).
+     - found_code row of array_dc at every corner (2 to 61).
+   * - R4
+     - One bubble gives a 15 LSB sparkle: with t_14 = 1, t_15 = 0 and t_16 = 1 the fat tree reads 31.
+     - Serious
+     - Fixed. Each XOR takes the majority of three neighbouring register outputs, so the case reads 15.
+     - logic_path row: logic_tran's cases with one bubble at three places and one input at mid-level.
+   * - R5
+     - The start-up and trim benches time the rail against its own final value, so a rail that settles or trims
+       to the wrong level passes.
+     - Serious
+     - Fixed. regulator_startup judges its level against 0.55 V over the code's fraction and regulator_trim each
+       16-code step against its ideal size.
+     - startup_level (pending with the regulator's static error), trim_step_down and trim_step_up.
+   * - R6
+     - Smaller faults: a test that passes on NaN, power averaged over slow ramps, decks without
+       ``set num_threads=1``, ideal sources on the IP's gates in four benches, no wire loads on t_k and q_k, and a
+       ripple figure that holds load regulation.
+     - Minor
+     - Fixed. The test asserts a finite figure, power and ripple are taken over 32 samples of a near-Nyquist
+       full-scale sine, the ramp's rail span is printed apart, every deck sets one thread, every stimulus has a
+       source impedance and edges, and the top cell carries the wire estimates.
+     - tests/test_adc_tran.py, power and vrail_ripple_mv of adc_tran, and the benches themselves.

@@ -20,32 +20,40 @@ xbleedd  nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2  l=2 ad=0.58  as=0.58  
 xtail    common ibias vdd vdd sky130_fd_pr__pfet_01v8     w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 80 uA, gm1 puts the gate pole well above the unity-gain frequency
 xinp     mirror fb common vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt keeps the tail in headroom at ss_cold
 xinn     gate vref common vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xinp, its source-gate drop sets the ceiling at ff_hot
-xload    mirror mirror vss vss sky130_fd_pr__nfet_01v8    w=14 l=0.3  ad=4.06 as=4.06 pd=28.58 ps=28.58 $ short L holds the gain near 15, wide for a low floor
-xout     gate mirror vss vss sky130_fd_pr__nfet_01v8      w=14 l=0.3  ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matched to xload
+xload    mirror mirror vss vss sky130_fd_pr__nfet_01v8    w=28 l=0.3  ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short L holds the gain near 15, wide for a low floor at ss_cold, code 63
+xout     gate mirror vss vss sky130_fd_pr__nfet_01v8      w=28 l=0.3  ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to xload
 .ends regulator_ota
 
 * ---------------------------------------------------------------------------
 * Pass device
 * ---------------------------------------------------------------------------
-* Four fingers, 40 um in all. hvt at L = 0.35 um narrows the gate's spread
-* over the corners, so the gate stays inside the OTA range at ff_hot and
-* ss_cold alike.
+* Eight fingers, 80 um in all. hvt at L = 0.35 um narrows the gate's spread
+* over the corners. The width carries the array's 1.2 mA at ff_hot, code 63
+* and vh = 0.75 V with the gate above the OTA floor.
 .subckt regulator_pass gate vrail vdd
-xpass0   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 um in all keeps the gate over the OTA floor at ss_cold, code 63
+xpass0   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um in all, for the heaviest array load
 xpass1   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
 xpass2   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
 xpass3   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
+xpass4   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
+xpass5   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
+xpass6   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
+xpass7   vrail gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpass0
 .ends regulator_pass
 
 * ---------------------------------------------------------------------------
 * Bleed
 * ---------------------------------------------------------------------------
-* 15 times the bleed diode. It discharges the decap after a downward trim
+* 35 times the bleed diode. It discharges the decap after a downward trim
 * step and keeps the pass device's gm up at the lightest load.
 .subckt regulator_bleed vrail nbias vss
-xbleed0  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
+xbleed0  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, seven in all hold the wider pass device in range at light load
 xbleed1  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
 xbleed2  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
+xbleed3  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
+xbleed4  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
+xbleed5  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
+xbleed6  vrail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
 .ends regulator_bleed
 
 * ---------------------------------------------------------------------------
