@@ -9,7 +9,7 @@ CORNERS ?= tt,ss_cold,ff_hot
 
 include mk/logic.mk
 
-.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners clean
+.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners crossings crossing-runs clean
 
 all: build
 
@@ -50,6 +50,49 @@ sign-off:
 # Block benches at every corner, outside CI
 corners:
 	$(SIGNOFF) sim signoff/tiq_adc.toml th_tran unit_dc unit_tran regulator_trim logic_tran --corner $(CORNERS)
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS_CONFIG  := crossings/tiq_adc_crossings.toml
+CROSSINGS_DIR     := build/crossings
+CROSSINGS_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_hot_low ss_cold_rc_low ff_hot_rc_high ss_hot
+CROSSINGS_BENCHES := th_tran unit_dc array_dc regulator_dc regulator_ac regulator_startup
+LOGIC_CROSSINGS   ?= $(CROSSINGS_CORNERS)
+CROSSINGS_JOBS    ?= 2
+
+# logic_tran goes first because each of its runs takes about 6 minutes
+CROSSINGS_RUNS := $(foreach corner,$(LOGIC_CROSSINGS),$(CROSSINGS_DIR)/logic_tran.$(corner).txt) \
+	$(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_DIR)/$(bench).$(corner).txt))
+
+# The runs go through a make of their own with a fixed -j, so a parent's -j never raises the number of ngspice
+# processes. Every signoff sim call takes one core, so no more than CROSSINGS_JOBS simulations run at once.
+crossings:
+	rm -rf $(CROSSINGS_DIR)
+	mkdir -p $(CROSSINGS_DIR)
+	-$(MAKE) --no-print-directory -k -j$(CROSSINGS_JOBS) crossing-runs
+	@sort $(CROSSINGS_DIR)/outcomes.txt
+	@met=$$(grep -c ' met ' $(CROSSINGS_DIR)/outcomes.txt); \
+	missed=$$(grep -c ' missed ' $(CROSSINGS_DIR)/outcomes.txt); \
+	failed=$$(( $(words $(CROSSINGS_RUNS)) - met - missed )); \
+	echo "$(words $(CROSSINGS_RUNS)) runs: $$met met every row, $$missed missed a row, $$failed failed"; \
+	test $$failed -eq 0
+
+crossing-runs: $(CROSSINGS_RUNS)
+
+# One run per bench and corner, with its own output folder
+$(CROSSINGS_DIR)/%.txt:
+	@bench=$(basename $*); corner=$(patsubst .%,%,$(suffix $*)); \
+	echo "$$bench at $$corner"; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+		--out $(CROSSINGS_DIR)/runs/$* > $@ 2>&1; \
+	status=$$?; \
+	if grep -q "; see \|no line 'name = number'" $@ || ! grep -q '^Not a sign-off' $@; then outcome=failed; \
+	elif [ $$status -eq 0 ]; then outcome=met; \
+	elif [ $$status -eq 1 ]; then outcome=missed; \
+	else outcome=failed; fi; \
+	echo "$* $$outcome (exit $$status)" >> $(CROSSINGS_DIR)/outcomes.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

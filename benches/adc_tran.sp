@@ -21,14 +21,15 @@
 
 * Slow ramps across T_1, T_16 and T_31, the main ramp, then a near-Nyquist
 * sine for the power figure. T_1 and T_31 move with the endpoint LSB, from
-* about 7 mV at ss_cold to 15 mV at ff_hot, so the outer ramps run 2 mV a
-* sample over 160 mV. Each part starts with samples held at its first level,
-* so a code that is still settling from the step before is not read as a
-* transition.
-.param slow       = 2m       fine       = 1m
+* about 7 mV at ss_cold to 16 mV at ff_hot, and at ss_cold the low units read
+* T_1 up to 40 mV late. The outer ramps therefore run 2.5 mV a sample, the
+* low one up to 0.50 V and the high one from 0.60 to 0.88 V. Each part starts
+* with samples held at its first level, so a code that is still settling from
+* the step before is not read as a transition.
+.param slow       = 2.5m     fine       = 1m
 .param low_start  = 0.30     low_count  = 80
 .param mid_start  = 0.535    mid_count  = 30
-.param high_start = 0.64     high_count = 80
+.param high_start = 0.60     high_count = 112
 .param ramp_start = 0.35     ramp_step  = {0.4/63}
 .param settle     = 4
 .param sine_count = 32       sine_cycles = 15

@@ -224,7 +224,9 @@ cload_err  cal_err  0  10f
 .save v(vdd) v(rst_n) v(clock_path) v(clock_logic) v(b0) v(b1) v(b2) v(b3) v(b4)
 + v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal_done) v(cal_err)
-.options klu bypass=1  $ idle cells skip evaluation, to shorten the run
+* Gear integration, because the trapezoidal rule rang on the encoder outputs
+* at 1 ns steps, and at sf_cold an output flop captured the ringing.
+.options klu bypass=1 method=gear  $ idle cells skip evaluation, to shorten the run
 .tran 1n {tstop}
 
 .control

@@ -171,16 +171,18 @@ a row says otherwise, and the cases still open stand in ``signoff/pending``.
      - Serious
      - Open. Three attempts at a higher gain within the five-transistor OTA lost the phase margin, the trim
        settling time or the gate margin (design notes, section 2.3). The array was resized so that the search
-       lands clear of both ends in spite of the error (R3).
+       lands clear of both ends in spite of the error (R3). With the resized array and the wider pass device
+       the worst error is 57.8, 82.0 and 49.2 mV at tt, ss_cold and ff_hot (regulator_dc).
      - regulator_error, load_regulation and loop_gain rows of regulator_dc and regulator_ac at every corner,
        all pending.
    * - R2
      - The regulator's mismatch takes two thirds of the trim range: sigma(vrail) is 26 mV at code 32 over 30
        samples at tt.
      - Serious
-     - Partly fixed. The string, ends included, is one repeated res_high_po unit. The OTA's pair and mirror are
-       unchanged, since the larger ones of attempt 2 cost trim settling and start-up time, and sigma stays
-       26.5 mV.
+     - Partly fixed. The string, ends included, is one repeated res_high_po unit. The OTA's pair is unchanged,
+       since the larger one of attempt 2 cost trim settling and start-up time. With the mirror widened to
+       28/0.3 um, sigma is 21.7 mV. Over the 30 samples at ss_cold the search ends at codes 48 to 63, and at
+       code 63 in 3 of them (array_dc).
      - regulator_sigma (30 samples at tt, pending), and found_code_mismatch and search_pinned over the 30 samples
        of mismatch_yield at ss_cold.
    * - R3
@@ -189,8 +191,9 @@ a row says otherwise, and the cases still open stand in ``signoff/pending``.
      - Serious
      - Fixed. Every first stage now has one NMOS length and, above unit 10, one PMOS length, so unit 16 needs
        1.471, 1.500 and 1.496 V (unit_dc), and the search ends at codes 43, 56 and 45 (array_dc). The cost is INL
-       at ss_cold and ff_hot (design notes, section 2.4).
-     - found_code row of array_dc at every corner (2 to 61).
+       at ss_cold and ff_hot, and matching: the short first stages leave no sample of 30 free of missing codes at
+       ss_cold (design notes, section 2.4).
+     - found_code row of array_dc at every corner (2 to 61), and mismatch_yield at ss_cold (pending).
    * - R4
      - One bubble gives a 15 LSB sparkle: with t_14 = 1, t_15 = 0 and t_16 = 1 the fat tree reads 31.
      - Serious

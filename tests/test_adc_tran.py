@@ -22,15 +22,15 @@ SINE_SAMPLES = 32
 def schedule(sine_amplitude=0.16):
     """Sample inputs as the bench orders them: three slow ramps, the main ramp and the sine, each after settle samples."""
     sine = 0.55 + sine_amplitude * np.sin(2 * np.pi * 15 / SINE_SAMPLES * (np.arange(SINE_SAMPLES + 2) + 0.25))
-    parts = [np.full(SETTLE, 0.30), 0.30 + 0.002 * np.arange(81), np.full(SETTLE, 0.535), 0.535 + 0.001 * np.arange(31),
-             np.full(SETTLE, 0.64), 0.64 + 0.002 * np.arange(81), np.full(SETTLE, 0.35),
+    parts = [np.full(SETTLE, 0.30), 0.30 + 0.0025 * np.arange(81), np.full(SETTLE, 0.535), 0.535 + 0.001 * np.arange(31),
+             np.full(SETTLE, 0.60), 0.60 + 0.0025 * np.arange(113), np.full(SETTLE, 0.35),
              0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES), np.full(SETTLE, 0.55), sine]
     return np.concatenate(parts)
 
 
 def main_ramp():
     """Indices of the main ramp's samples in the schedule."""
-    first = 4 * SETTLE + 81 + 31 + 81
+    first = 4 * SETTLE + 81 + 31 + 113
     return slice(first, first + RAMP_SAMPLES)
 
 
@@ -76,12 +76,12 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0,
 def test_ideal_converter(tmp_path):
     write_waveforms(tmp_path / adc_tran.WAVEFORMS)
     result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    # The outer ramps step 2 mV, so each endpoint is known to 1 mV, and an ideal
-    # converter reads at most 0.1 LSB of ramp error at a 10 mV LSB.
-    assert result["ramp_error_lsb"] <= 0.1
+    # The outer ramps step 2.5 mV, so each endpoint is known to 1.25 mV, and an
+    # ideal converter reads at most 0.125 LSB of ramp error at a 10 mV LSB.
+    assert result["ramp_error_lsb"] <= 0.125
     assert result["mid_error_lsb"] <= 0.051
-    assert result["t1_v"] == pytest.approx(0.40, abs=0.0011)
-    assert result["t31_v"] == pytest.approx(0.70, abs=0.0011)
+    assert result["t1_v"] == pytest.approx(0.40, abs=0.0013)
+    assert result["t31_v"] == pytest.approx(0.70, abs=0.0013)
     assert result["cal_clocks"] == 148
     assert result["trim_code"] == 41
     assert result["period_ns"] == pytest.approx(10.0, abs=0.01)
@@ -106,7 +106,8 @@ def test_run_that_ends_early(tmp_path):
 def test_wrong_latency_is_seen(tmp_path):
     write_waveforms(tmp_path / adc_tran.WAVEFORMS, latency=3)
     result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    assert result["ramp_error_lsb"] > 0.5
+    # A period late moves the main ramp by 6.35 mV and each endpoint by 2.5 mV
+    assert result["ramp_error_lsb"] > 0.38
 
 
 def test_midscale_offset_and_clock_count(tmp_path):

@@ -15,7 +15,7 @@ from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, code_transition, pr
 WAVEFORMS = "adc_tran.dat"
 COLUMNS = ["vin", "clk", "rst_n", "cal_done", "cal_err", "vdd", *(f"d{bit}" for bit in range(5)),
            *(f"trim{bit}" for bit in range(6)), "supply_current", "vrail"]
-OUTER_STEP = 0.002
+OUTER_STEP = 0.0025
 MID_STEP = 0.001
 RAMP_SAMPLES = 64
 RAMP_STEP = 0.40 / (RAMP_SAMPLES - 1)
