@@ -61,7 +61,7 @@ CROSSINGS_BENCHES := th_tran unit_dc array_dc regulator_dc regulator_ac regulato
 LOGIC_CROSSINGS   ?= $(CROSSINGS_CORNERS)
 CROSSINGS_JOBS    ?= 2
 
-# logic_tran goes first because each of its runs takes about 6 minutes
+# logic_tran goes first because each of its runs takes about 12 minutes
 CROSSINGS_RUNS := $(foreach corner,$(LOGIC_CROSSINGS),$(CROSSINGS_DIR)/logic_tran.$(corner).txt) \
 	$(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_DIR)/$(bench).$(corner).txt))
 

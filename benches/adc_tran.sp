@@ -25,18 +25,20 @@
 * T_1 up to 40 mV late. The outer ramps therefore run 2.5 mV a sample, the
 * low one up to 0.50 V and the high one from 0.60 to 0.88 V. Each part starts
 * with samples held at its first level, so a code that is still settling from
-* the step before is not read as a transition.
+* the step before is not read as a transition. The main ramp follows a
+* 0.53 V step down from the high ramp, after which the low units at ss_cold
+* take six samples to read code 0 again, so it waits ten.
 .param slow       = 2.5m     fine       = 1m
 .param low_start  = 0.30     low_count  = 80
 .param mid_start  = 0.535    mid_count  = 30
 .param high_start = 0.60     high_count = 112
 .param ramp_start = 0.35     ramp_step  = {0.4/63}
-.param settle     = 4
+.param settle     = 4        ramp_settle = 10
 .param sine_count = 32       sine_cycles = 15
 .param n_low      = {settle}
 .param n_mid      = {n_low + low_count + 1 + settle}
 .param n_high     = {n_mid + mid_count + 1 + settle}
-.param n_ramp     = {n_high + high_count + 1 + settle}
+.param n_ramp     = {n_high + high_count + 1 + ramp_settle}
 .param n_last     = {n_ramp + 63}
 .param n_sine     = {n_last + 1 + settle}
 .param tstop      = {tsample + (n_sine + sine_count + 2.5)*period}

@@ -113,38 +113,37 @@ drain column, because li alone would put about 2.4 kohm along a 32 um column. Th
 estimates on vh and vrail (``cw_vh`` and ``cw_vrail``, 50 fF each) are removed from the array netlist, since the
 extraction now gives the wiring. ``make layout-png`` renders ``doc/tiq_array_layout.png``.
 
-The checks of ``signoff run signoff/tiq_array.toml`` on the present sizing table gave the results below.
+The checks of ``signoff run signoff/tiq_array.toml`` on the committed sizing table (section 2.4) gave the results
+below (SIGNOFF PASS).
 
 =========================================  ==================================================
 Check or figure                            Result
 =========================================  ==================================================
 DRC, KLayout and Magic decks               no violation
 LVS                                        264 devices and 35 ports match
-Size and area                              217.5 x 57.1 um, 12,450 um2, 6.59 um pitch
-Wiring capacitance, all nets and vh        1449 fF and 106 fF
+Size and area                              145.0 x 29.7 um, 4,321 um2, 4.395 um pitch
+Wiring capacitance, all nets               543 fF
 =========================================  ==================================================
 
 The row bench ``array_alone`` ramps vh at 10 mV/us from 0.2 to 0.95 V through 100 ohm, holds vrail at 1.47 V
-through 1 ohm and loads every output with 2 fF. Its figures at the three corners are given in the table below, the
-schematic ones from ``signoff sim`` with ``--schematic``.
+through 1 ohm and loads every output with 2 fF. Its figures on the extracted array at the three corners, from the
+same run, are given in the table below.
 
 =========================================  ==============  ==============  ==============
-Figure (array_alone)                       tt              ss_cold         ff_hot
+Figure (array_alone, extracted)            tt              ss_cold         ff_hot
 =========================================  ==============  ==============  ==============
-DNL, extracted / schematic                 0.024 / 0.017   0.199 / 0.197   0.278 / 0.278
-Missing codes, extracted                   0               0               0
-Endpoint LSB, extracted                    9.98 mV         6.13 mV         16.69 mV
+DNL                                        0.158           0.541           0.442
+Missing codes                              0               0               0
+Endpoint LSB                               9.97 mV         6.46 mV         16.41 mV
 =========================================  ==============  ==============  ==============
 
-The extracted array was also simulated in the models configuration, with the array's layout key added for that
-run only, by ``unit_dc`` at tt. Its transitions, S_k and rail currents equal the schematic's, since capacitance
-does not move a DC point. The input capacitance at midscale rises from 2416 fF (schematic) to 2687 fF, within the
-array's 3 pF budget. The
-array's ``ss_cold`` and ``ff_hot`` figures in the models configuration, mismatch and wire resistance were not run.
-The script was also run on a scratch table of 0.15 um devices up to 60.8 um wide, which passed DRC and LVS.
+The models configuration carries the array's layout key, so every bench of the converter simulates the extracted
+array. Wire resistance is not extracted. The input capacitance of 2687 fF at midscale (unit_dc at tt, against
+2416 fF for the schematic) was measured on the earlier sizing table and not again on the committed one. The
+script was also run on a scratch table of 0.15 um devices up to 60.8 um wide, which passed DRC and LVS.
 
 The planted fault ``pmos_width_from_neighbour`` draws unit 22's first-stage PMOS with unit 21's width. LVS
-catches it (x22/xmp is 20.25 um in the schematic and 17.11 um in the layout).
+catches it (x22/xmp is 3.49 um wide in the schematic and 3.28 um in the layout).
 
 1. In units with four NMOS fingers, two diffusion columns were drawn without contacts. LVS counted 39 lvt NMOS
    against 33 and left six nets at the NMOS diffusion edge unmatched. The list of column roles was built for the
@@ -174,7 +173,7 @@ catches it (x22/xmp is 20.25 um in the schematic and 17.11 um in the layout).
 The 01-generator takes the majority of three neighbouring register outputs ahead of each XOR,
 m_k = maj(q_k-1, q_k, q_k+1) with q_0 = 1 and q_32 = 0, and h_k = m_k xor m_k+1. Line 1 uses an or2_1, line 31
 an and2_1, and h_31 is m_31 through a buf_1. The table below gives the figures of logic_tran at the three corners,
-from the schematic with the kit's cells at transistor level.
+from the schematic with the kit's cells at transistor level, in the CI run with Gear integration (item 6).
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +208,9 @@ from the schematic with the kit's cells at transistor level.
      - 148, 41, low
      - 148, 41, low
    * - Last b line after the buffered clock edge (enc_delay_ns)
-     - 1.18
+     - 1.08
      - 1.78
-     - 0.88
+     - 0.84
 
 1. One bubble gave a 15 LSB sparkle. With t_14 = 1, t_15 = 0 and t_16 = 1, the XOR row raised h_14 to h_16 and
    the fat tree read 31, and with t_2 alone high it read 3 (logic_tran at tt, run once on the first cut's XOR
@@ -241,8 +240,33 @@ from the schematic with the kit's cells at transistor level.
    main ramp only and asserts a finite figure above 0.9 LSB. The shifted converter reads 4.95 LSB and the ideal
    one 0.03 LSB.
 
+6. At the crossing sf_cold, logic_tran read codes 17 and 19 as 19 and 23 (``make crossings``). With its 1 ns
+   output step, the trapezoidal rule rang on the encoder outputs by about 0.1 V, above vdd, for the whole high
+   phase of the clock, and the output flop of bit 1 took the new code about 2.7 ns after the edge. Without device
+   bypass the same deck read three wrong codes. With Gear integration every code reads right and the ringing is
+   gone, and the run takes 11.6 min against about 6 min. logic_tran now uses Gear, with a time-out of 30 min.
+   adc_tran keeps the trapezoidal rule for its run time, and its codes at tt, ss_cold and ff_hot are judged by
+   its own rows.
+
+7. adc_tran's outer slow ramps ran 2 mV a sample from 0.30 to 0.46 V and from 0.64 to 0.80 V. At ss_cold the high
+   ramp started above T_31 (0.637 V), and at ff_hot it ended below T_31 (about 0.84 V), so the ramp error had no
+   endpoints there. At ss_cold the low ramp also read code 0 up to 0.46 V, because the low units decide late
+   (section 2.4). The outer ramps now run 2.5 mV a sample, from 0.30 to 0.50 V and from 0.60 to 0.88 V, which
+   puts each endpoint within 1.25 mV and adds 32 samples. With the resized array and its extracted wiring, one
+   adc_tran run took 36 min at ss_cold with seven other simulations on the eight cores, and the tt run at 100 MHz
+   did not finish within the 40 min time-out. The time-out is now 80 min.
+
+8. In the first CI run with the wider ramps, adc_tran at ss_cold gave a ramp error of 20.2 LSB. The main ramp
+   follows a 0.53 V step down from the end of the high ramp, and over the samples at 0.35 V the converter read codes
+   6, 4, 2, 1 and 1, so the ramp's first sample still read code 1. The converter thus takes about 60 ns to recover
+   from a full-scale overload at ss_cold, against 30 ns at tt (3, 1, 0) and 20 ns at ff_hot (2, 0). The slow units
+   are the low ones, whose first-stage PMOS has the least width and the longest length. The main ramp now starts
+   after ten samples at its first level, and gives 1.97 LSB, as the rest of that ramp did. The overload recovery is a
+   property of the array that no row of the specification judges, and it comes from the same low first-stage
+   currents as the late T_1 (section 2.4).
+
 The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
-and 12 fF on q_16, which also reaches the search). adc_tran has not been run with them.
+and 12 fF on q_16, which also reaches the search). The adc_tran runs of section 2.4 include them.
 
 2.3 Regulator
 -------------
@@ -290,36 +314,41 @@ committed, and their sizes are given in full.
    trim settling 143 and 176 ns at tt; gate margin 52 mV at ff_hot, where the larger pair lowered the OTA's
    ceiling to 873 mV. The locked gate margin row was lost.
 
-6. The committed regulator keeps the first cut's OTA, pass device, bleed and decap with the new string, so the
-   locked rows stay met.
+6. With the first cut's sizes, the string of item 1 kept the locked rows met. The resized array (section 2.4)
+   then draws up to 1.2 mA at ff_hot, code 63 and vh = 0.75 V, and there the 40 um pass device needed a gate
+   under the OTA's floor. The pass device is now eight hvt fingers of 10/0.35 um (80 um), the bleed seven 50 uA
+   devices (350 uA, 35 times the bleed diode) so that the wider device keeps its gm at light load, and the OTA's
+   mirror 28/0.3 um in place of 14/0.3 um for a lower floor at ss_cold, code 63.
 
-The table below gives the committed regulator's figures (regulator_dc, regulator_ac, regulator_startup and
-regulator_trim). Sigma is over 30 mismatch samples at tt.
+The table below gives the committed regulator's figures, with the resized array as load, from ``signoff sim``
+of regulator_dc, regulator_ac, regulator_startup and regulator_trim at each corner with ``--samples 0``. Sigma is
+over 30 mismatch samples at tt (``signoff sim signoff/tiq_adc.toml regulator_dc --corner tt``).
 
 =========================================  =====  =============  =============  ============
 Figure                                     Limit  tt             ss_cold        ff_hot
 =========================================  =====  =============  =============  ============
-Error at code 0, vh 0.35 / 0.75 V (mV)     4      -22.9 / -22.6  -62.0 / -62.0  35.6 / 26.7
-Error at code 32, vh 0.35 / 0.75 V (mV)    4      -25.8 / -26.3  -68.4 / -68.4  37.1 / 12.1
-Error at code 63, vh 0.35 / 0.75 V (mV)    4      -30.3 / -37.9  -77.8 / -77.9  36.3 / -19.5
-Load regulation, worst code (mV)           1      7.68           0.09           55.8
-Sigma of vrail at code 32 (mV)             3      26.5
-DC loop gain, least (dB)                   52     15.3           21.2           6.1
-Phase margin, least (deg)                  45     68.5           74.2           73.2
-Gate margin (mV)                           100    282            106            116
-Start-up time (ns)                         1000   254            407            159
-Start-up level error (mV)                  4      30.8           68.7           3.9
-Trim settling down / up (ns)               200    162 / 149      200 / 195      150 / 135
-Trim step error down / up (mV)             4      1.5 / 1.9      3.4 / 4.0      0.8 / 0.4
-Regulator supply, code 32, vh 0.35 V (uA)         286            280            318
+Error at code 0, vh 0.35 / 0.75 V (mV)     4      -20.4 / -21.7  -64.4 / -64.4  45.4 / 6.3
+Error at code 32, vh 0.35 / 0.75 V (mV)    4      -23.1 / -31.5  -71.0 / -71.0  47.9 / -11.6
+Error at code 63, vh 0.35 / 0.75 V (mV)    4      -27.7 / -57.8  -81.2 / -82.0  47.3 / -49.2
+Load regulation, worst code (mV)           1      30.1           0.86           96.5
+Sigma of vrail at code 32 (mV)             3      21.7
+OTA gain                                          14.4           17.0           12.0
+DC loop gain, least (dB)                   52     9.7            18.4           5.8
+Phase margin, least (deg)                  45     49.4           53.1           48.0
+Gate margin (mV)                           100    195            109            123
+Start-up time (ns)                         1000   194            287            141
+Start-up level error (mV)                  4      32.7           71.9           10.0
+Trim settling down / up (ns)               200    95 / 90        161 / 163      100 / 123
+Trim step error down / up (mV)             4      1.4 / 1.8      3.5 / 4.2      1.2 / 0.8
+Regulator supply, code 32, vh 0.35 V (uA)         521            530            554
 =========================================  =====  =============  =============  ============
 
-The rail error, load regulation, sigma, DC loop gain and start-up level rows are missed. The three attempts show
-that, with the five-transistor OTA and this array as load, the DC gain that the error, load regulation and loop
-gain rows need cannot be had together with the phase margin, the trim settling time and the gate margin. A lag
-network at the OTA output (attempt 2) meets the error and sigma rows at tt but not at the corners, and costs trim
-settling and start-up time. Meeting every row needs a change of topology, for example a second gain stage or a
-gate buffer with its own compensation.
+The rail error, load regulation, sigma, DC loop gain, start-up level and upward trim step rows are missed. The
+three attempts show that, with the five-transistor OTA and this array as load, the DC gain that the error, load
+regulation and loop gain rows need cannot be had together with the phase margin, the trim settling time and the
+gate margin. A lag network at the OTA output (attempt 2) meets the error and sigma rows at tt but not at the
+corners, and costs trim settling and start-up time. Meeting every row needs a change of topology, for example a
+second gain stage or a gate buffer with its own compensation.
 
 2.4 Comparator array
 --------------------
@@ -361,3 +390,38 @@ devices' thresholds at a corner moves the two ends of the array by different amo
 one end to the other (in attempt 1 at ss_cold, about 8.7 mV a code below unit 11 and 5.9 mV above it). The first
 cut's long devices hold both devices near weak inversion and so track better, but they spread unit 16's rail over
 the corners by more than the trim covers. The ramp row at ss_cold and ff_hot depends on this INL.
+
+With the array drawn and extracted, array_dc gives the found codes 40, 56 and 35, DNL 0.15, 0.49 and 0.47 LSB and
+INL 0.12, 2.29 and 3.56 LSB at tt, ss_cold and ff_hot (``signoff sim signoff/tiq_adc.toml array_dc``).
+
+The low units are also slow at ss_cold. Below unit 11 the PMOS is held at its least width and lengthened up to
+0.935 um, and below unit 18 the NMOS is held at 13 um, so these units run at less current than unit 16. In
+adc_tran at ss_cold the main ramp reads code 0 up to 0.477 V and code 1 first at 0.483 V, against a static T_1
+of 0.440 V, and unit 16 decides in 10.9 ns at 0.25 LSB overdrive (unit_tran, 2.6 ns at tt and 1.2 ns at ff_hot).
+
+The short first stages match poorly. Their gate areas go down to 0.06 um2 (the PMOS of units 1 to 11) and
+0.39 um2 (the NMOS of unit 31). The attempts below were run on the schematic array with ``signoff sim
+signoff/tiq_adc.toml array_dc --corner ss_cold`` over 30 fixed-seed samples, and unit_dc at tt and ff_hot for
+the current. The first cut's long devices gave 24 of 30.
+
+5. The committed table (item 4). No sample of 30 is free of missing codes (3 to 8 missing codes a sample,
+   DNL 1.45 to 4.14 LSB, on the extracted array). Over the samples the search ends at codes 48 to 63, and at 63 in
+   3 of them.
+
+6. Attempt 4, every first-stage width of the committed table doubled at the same lengths. 1 of 30 samples is
+   free of missing codes (0 to 6 missing codes, DNL 1.32 to 2.99 LSB). The nominal array ends at code 61 with DNL
+   1.13 and INL 4.00 LSB at ss_cold, and the search pins at code 63 in 12 of the 30 samples. The array draws
+   589 uA at tt and 2.28 mA at ff_hot with vh at 0.71 V, against 297 uA and 1.12 mA for the committed table.
+
+7. Attempt 5, the widths four times the committed table. 7 of 30 samples are free of missing codes (0 to 4
+   missing codes, DNL 1.16 to 3.05 LSB). The nominal search pins at code 63 at ss_cold with DNL 1.35 and INL
+   4.45 LSB, and in 17 of the 30 samples. The array draws 1.18 mA at tt and 4.54 mA at ff_hot.
+
+The spread of the transition steps falls from 4.63 mV rms at twice the width to 3.39 mV at four times, close to
+the 1/sqrt(2) that the gate area predicts. From the spread of each step, 25 of 30 needs about 12 to 16 times the
+committed widths, which would draw about 3.5 mA at tt and 13.6 mA at ff_hot. Scaling the widths also moves the
+thresholds, because they depend on width as well as on the ratio. At tt the largest step error of unit_dc grows
+from 1.4 mV (committed) to 4.6 and 6.4 mV at twice and four times, and the search at ss_cold runs out of trim. A
+table with that much area must therefore be made again by ``tools/unit_table.py``, and the regulator's pass
+device, decap and ripple budget must carry the current. That was not done, and mismatch_yield stays open with
+0 of 30.

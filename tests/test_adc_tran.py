@@ -16,6 +16,7 @@ VDD = 1.8
 IDEAL = 0.39 + LSB * np.arange(1, 32)
 RAMP_SAMPLES = 64
 SETTLE = 4
+RAMP_SETTLE = 10
 SINE_SAMPLES = 32
 
 
@@ -23,14 +24,14 @@ def schedule(sine_amplitude=0.16):
     """Sample inputs as the bench orders them: three slow ramps, the main ramp and the sine, each after settle samples."""
     sine = 0.55 + sine_amplitude * np.sin(2 * np.pi * 15 / SINE_SAMPLES * (np.arange(SINE_SAMPLES + 2) + 0.25))
     parts = [np.full(SETTLE, 0.30), 0.30 + 0.0025 * np.arange(81), np.full(SETTLE, 0.535), 0.535 + 0.001 * np.arange(31),
-             np.full(SETTLE, 0.60), 0.60 + 0.0025 * np.arange(113), np.full(SETTLE, 0.35),
+             np.full(SETTLE, 0.60), 0.60 + 0.0025 * np.arange(113), np.full(RAMP_SETTLE, 0.35),
              0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES), np.full(SETTLE, 0.55), sine]
     return np.concatenate(parts)
 
 
 def main_ramp():
     """Indices of the main ramp's samples in the schedule."""
-    first = 4 * SETTLE + 81 + 31 + 113
+    first = 3 * SETTLE + RAMP_SETTLE + 81 + 31 + 113
     return slice(first, first + RAMP_SAMPLES)
 
 

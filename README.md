@@ -17,42 +17,48 @@ inverter and scales with that inverter's supply, so the array runs from its own 
 
 ## 1. Results
 
-The table below gives the first cut's figures. Every figure comes from the schematic, simulated in ngspice by `signoff run signoff/tiq_adc.toml`, the last step of `make test`, at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). The bench that made each figure is named in the table. A blank
-value means that the bench measured nothing at that corner, and the pending list gives the reason. The drawn
-comparator array is judged so far only in its own configuration, signoff/tiq_array.toml (doc/design_notes.rst,
-section 2.1).
+The table below gives the figures of the present circuits at the sign-off corners tt (tt, 1.8 V, 27 C), ss_cold (ss,
+1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). The comparator array is simulated as drawn and extracted
+(build/layout/tiq_array.gds), every other block from its schematic. The figures come from `signoff sim
+signoff/tiq_adc.toml` of the named bench at each corner with `--samples 0`, and the mismatch figures from its 30
+fixed-seed samples. `signoff run signoff/tiq_adc.toml`, the last step of `make test`, runs the same benches. A blank
+value means that the bench measured nothing there, and `signoff/pending` gives the reason.
 
-| Figure (bench)                                   | Limit      | tt     | ss_cold | ff_hot | Status              |
-|--------------------------------------------------|------------|--------|---------|--------|---------------------|
-| Ramp error, 64 samples at 100 MS/s (adc_tran)    | 1 LSB      | 0.80   |         |        | met at tt only      |
-| Ramp error at 125 MS/s, stretch (adc_tran)       | 1 LSB      | 0.85   |         |        | met at tt only      |
-| Midscale error after calibration (adc_tran)      | 0.5 LSB    | 0.05   | 0.75    |        | met at tt only      |
-| Calibration clocks (adc_tran)                    | 160        | 148    | 148     | 148    | met                 |
-| Trim code found (adc_tran)                       |            | 39     | 63      | 0      | cal_err at 63 and 0 |
-| Total power at 100 MS/s (adc_tran)               | 6 mW       | 0.73   | 0.63    | 1.12   | met                 |
-| vrail ripple over the ramp (adc_tran)            | 5 mV plan  | 7.9 mV | 2.4 mV  | 20 mV  | over the plan's budget |
-| DNL at the found code (array_dc)                 | 0.9 LSB    | 0.04   | 0.15    | 0.15   | met                 |
-| Missing codes at the found code (array_dc)       | 0          | 0      | 0       | 0      | met                 |
-| INL at the found code, stretch (array_dc)        | 0.5 LSB    | 0.25   | 0.49    | 0.80   | missed at ff_hot    |
-| Mismatch samples free of missing codes (array_dc)| 25 of 30   |        | 24      |        | missed              |
-| Offset before / after calibration (array_dc)     | recorded   | -1.42 / -0.08 | -6.97 / -1.27 | 9.10 / 3.08 | LSB |
-| Gain error before / after calibration (array_dc) | recorded   | -0.98 / -0.03 | -12.8 / -10.2 | 22.0 / 15.9 | LSB |
-| Endpoint LSB at the found code (array_dc)        | recorded   | 9.99 mV | 6.59 mV | 15.3 mV |                  |
-| S_16 = dT_16/dvrail (array_dc)                   | 0.35 to 0.5 plan | 0.50 | 0.45 | 0.57 | over at ff_hot |
-| T_16 at trim code 32 (array_dc)                  |            | 0.536 V | 0.480 V | 0.641 V |                 |
-| Regulator phase margin, trim 0 and 63 (regulator_ac) | 45 deg | 61.1   | 63.1    | 67.6   | met                 |
-| Regulator gate margin (regulator_ac)             | 100 mV     | 290    | 113     | 107    | met                 |
-| Regulator start-up to 4 mV (regulator_startup)   | 1000 ns    | 173    | 297     | 112    | met                 |
-| Trim settling 32 to 16 / 32 to 48 (regulator_trim) | 200 ns   | 112 / 90 | 111 / 91 | 94 / 103 | met           |
-| Track time constant at 0.71 V (th_tran)          | 0.8 ns     | 0.52   | 0.61    | 0.61   | met                 |
-| Decision at 0.25 LSB overdrive (unit_tran)       | 3 ns plan  | 9.0    | 26.7    | 4.7    | missed              |
+| Figure (bench)                                    | Limit      | tt      | ss_cold | ff_hot  | Status                 |
+|---------------------------------------------------|------------|---------|---------|---------|------------------------|
+| Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.41    | 1.97    | 3.51    | missed at ss_cold and ff_hot |
+| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.65    | 2.57    | 3.51    | missed at ss_cold and ff_hot |
+| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.05    | 0.05    | 0.15    | met                    |
+| Calibration clocks (adc_tran)                     | 160        | 148     | 148     | 148     | met                    |
+| Trim code found (adc_tran)                        |            | 40      | 56      | 34      | no cal_err             |
+| Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.74    | 1.35    | 2.81    | met                    |
+| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 12.8 mV | 3.0 mV  | 42.5 mV | over the plan's budget at tt and ff_hot |
+| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.15    | 0.49    | 0.47    | met                    |
+| Missing codes at the found code (array_dc)        | 0          | 0       | 0       | 0       | met                    |
+| INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.12    | 2.29    | 3.56    | missed at ss_cold and ff_hot |
+| Found trim code (array_dc)                        | 2 to 61    | 40      | 56      | 35      | met                    |
+| Mismatch samples free of missing codes (array_dc) | 25 of 30   |         | 0       |         | missed                 |
+| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 48 to 63, 3 at 63 |  |                   |
+| Endpoint LSB at the found code (array_dc)         | recorded   | 9.77 mV | 6.56 mV | 16.16 mV |                       |
+| Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.58    | 10.94   | 1.22    | missed at ss_cold      |
+| Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.30    | 0.35    | 0.31    | met                    |
+| Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 57.8   | 82.0    | 49.2    | missed                 |
+| Load regulation, worst code (regulator_dc)        | 1 mV       | 30.1    | 0.86    | 96.5    | missed at tt and ff_hot |
+| Sigma of vrail at code 32, 30 samples (regulator_dc) | 3 mV    | 21.7    |         |         | missed                 |
+| DC loop gain, least (regulator_ac)                | 52 dB      | 9.7     | 18.4    | 5.8     | missed                 |
+| Phase margin, least (regulator_ac)                | 45 deg     | 49.4    | 53.1    | 48.0    | met                    |
+| Gate margin (regulator_ac)                        | 100 mV     | 195     | 109     | 123     | met                    |
+| Start-up time (regulator_startup)                 | 1000 ns    | 194     | 287     | 141     | met                    |
+| Start-up level error (regulator_startup)          | 4 mV       | 32.7    | 71.9    | 10.0    | missed                 |
+| Trim settling down / up (regulator_trim)          | 200 ns     | 95 / 90 | 161 / 163 | 100 / 123 | met              |
+| Trim step error down / up (regulator_trim)        | 4 mV       | 1.4 / 1.8 | 3.5 / 4.2 | 1.2 / 0.8 | up missed at ss_cold |
+| Regulator supply, code 32 (regulator_dc)          |            | 521 uA  | 530 uA  | 554 uA  | bleed 350 uA           |
 
-The search works at every corner, but the trim reaches T_16 only at tt. At ss_cold and ff_hot the needed rail
-lies beyond codes 63 and 0, because the regulator's output is 20 to 80 mV from its divider target and T_16 at
-code 32 lies at 0.480 V and 0.641 V there, against 0.536 V at tt. The spacing of the transitions also scales with
-temperature, from 6.6 mV at ss_cold to 15.3 mV at ff_hot. The comparators decide too slowly for the hold phase at ss_cold. These are the
-open items of the first cut (doc/design_review.rst, section 4).
+The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 82 mV, because
+the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.500 and 1.496 V with an ideal
+rail, unit_dc). The cost is INL at ss_cold and ff_hot, slow low units at ss_cold and poor matching (design notes,
+sections 2.3 and 2.4). The drawn array passes its own sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and
+extraction, SIGNOFF PASS). The crossing corners are reported in "tiq_adc crossing corners".
 
 ## 2. Ports
 
@@ -87,7 +93,10 @@ Two commands do all the work on a fresh machine:
 
 `make layout` draws the comparator array into build/layout/tiq_array.gds from the sizing table, and `make build`
 runs it. `make layout-png` renders doc/tiq_array_layout.png. `.ci/run` installs what these use and calls `make test`. `make corners` runs the block benches that no row uses
-(th_tran, unit_dc, unit_tran, regulator_trim, logic_tran) at tt, ss_cold and ff_hot.
+(th_tran, unit_dc, unit_tran, regulator_trim, logic_tran) at tt, ss_cold and ff_hot. `make crossings` runs each
+block's shortest bench once at the eight crossing corners of crossings/tiq_adc_crossings.toml, outside CI, with
+`CROSSINGS_JOBS` simulations at a time (two by default, about 90 min), and `python3 tools/crossings_table.py`
+prints the table of "tiq_adc crossing corners" from its outputs.
 
 ## 4. Layout of the repository
 
@@ -101,4 +110,5 @@ runs it. `make layout-png` renders doc/tiq_array_layout.png. `.ci/run` installs 
 | layout/     | gdstk script of the comparator array and its picture script              |
 | tests/      | Tests of the measurement scripts, test cases and planted faults          |
 | signoff/    | Sign-off configuration, the locked limits and the pending list           |
-| doc/        | Design review and design notes                                           |
+| crossings/  | Configuration of the crossing corners, run by make crossings             |
+| doc/        | Design review, design notes and the crossing corners                     |
