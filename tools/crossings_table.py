@@ -106,10 +106,12 @@ def main():
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40" + " 9" * len(CORNERS), ""]
     lines.append("   * - Figure (bench)")
     lines += [f"     - {corner}" for corner in CORNERS]
+    benches = sorted({bench for bench, *_ in FIGURES})
+    read = {(bench, corner): summary(bench, corner) for bench in benches for corner in CORNERS}
     for bench, name, label, fmt in FIGURES:
         lines.append(f"   * - {label}")
         for corner in CORNERS:
-            figures = summary(bench, corner)
+            figures = read[bench, corner]
             if figures is None or name not in figures:
                 missing += 1
                 lines.append("     - no figure")
@@ -121,7 +123,6 @@ def main():
                     lines.append("     - no loop")
                 else:
                     lines.append("     - " + fmt.format(value))
-    benches = sorted({bench for bench, *_ in FIGURES})
     lines.append("   * - Outcome of the runs (met / missed / failed)")
     for corner in CORNERS:
         states = [runs.get(f"{bench}.{corner}", "failed") for bench in benches]
