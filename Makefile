@@ -9,13 +9,14 @@ CORNERS ?= tt,ss_cold,ff_hot
 
 include mk/logic.mk
 
-.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners crossings crossing-runs clean
+.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners crossings crossing-runs \
+	plots clean
 
 all: build
 
-# Python packages that the measurement and layout scripts and the tests import
+# Python packages that the measurement, layout and plot scripts and the tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
 
 # Generated netlists and the drawn array, always made again from their sources
 build:
@@ -93,6 +94,23 @@ $(CROSSINGS_DIR)/%.txt:
 	else outcome=failed; fi; \
 	echo "$* $$outcome (exit $$status)" >> $(CROSSINGS_DIR)/outcomes.txt; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Plots of doc/, outside CI
+# ----------------------------------------------------------------------------
+PLOTS_DIR := build/plots
+
+# Status 1 is a missed row, as in the crossings rule, and the run folders are still written, so only a
+# higher status stops here. plots.py then fails on any run file that is missing or garbled.
+plots: deps build
+	$(SIGNOFF) sim signoff/tiq_adc.toml array_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOTS_DIR)/array_dc \
+		|| test $$? -eq 1
+	$(SIGNOFF) sim signoff/tiq_adc.toml adc_tran --corner tt --samples 0 -j 1 --out $(PLOTS_DIR)/adc_tran \
+		|| test $$? -eq 1
+	$(SIGNOFF) sim signoff/tiq_adc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOTS_DIR)/model \
+		|| test $$? -eq 1
+	$(PYTHON) tools/plots.py --array-dc $(PLOTS_DIR)/array_dc --adc-tran $(PLOTS_DIR)/adc_tran \
+		--model $(PLOTS_DIR)/model --doc doc
 
 clean:
 	rm -rf build

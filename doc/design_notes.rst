@@ -425,3 +425,35 @@ from 1.4 mV (committed) to 4.6 and 6.4 mV at twice and four times, and the searc
 table with that much area must therefore be made again by ``tools/unit_table.py``, and the regulator's pass
 device, decap and ripple budget must carry the current. That was not done, and mismatch_yield stays open with
 0 of 30.
+
+3. Model and calibration logic
+==============================
+
+3.1 Real-number model
+---------------------
+
+1. The first model run at tt gave an SNDR of 14.6 dB. The track-and-hold advanced in steps of 0.1 ns that fell on
+   the clock edges, so at the falling edge the last track step and the hold ran in whatever order Icarus chose, and
+   some samples took in the next step of the input. The steps now fall halfway between edges, and the same run
+   gives 29.99 dB (``signoff sim signoff/tiq_adc.toml model --corner tt --samples 0``).
+
+2. The planted fault ``switch_tenth_width`` (the input sampling switch at a tenth of its width) stopped the model
+   bench with an ngspice measure error instead of a figure. Its 10 to 90 % settling no longer fitted in the 3.5 ns
+   of track phase left after the test step. The time constants now come from a second track-and-hold whose clock is
+   held high, so each 10 mV step settles for 20 ns. At tt the drawn switch gives 0.175 ns at 0.39 V and 0.304 ns at
+   0.71 V (0.185 and 0.339 ns from the clocked copy), and the planted switch 1.90 and 2.66 ns, which lowers the
+   model's SNDR at tt from 30.05 to 26.39 dB. Because the sndr row also fails without the fault, at ss_cold and
+   ff_hot, ``signoff run --only faults`` reports that the fault can catch nothing, and it stays on the pending
+   list until that row is met.
+
+3. The model misses the sndr row at ss_cold (20.6 dB) and ff_hot (18.0 dB). Quantising the same sine with the
+   model's static transitions alone gives 22.0 and 18.2 dB, so most of the loss is the array's INL at the found
+   code (2.29 and 3.56 LSB, array_dc) and the rest at ss_cold the slow decisions of the low units (11.3 ns at
+   2.5 mV overdrive for unit 16). The cause and the attempts on it are those of the ramp row (section 2.4), and the
+   row stays open with these figures.
+
+4. At ss_cold the model's transitions lie up to 3.5 mV (0.35 LSB) below the transistors' for units 1 to 5. The
+   model takes its thresholds from DC sweeps on an ideal rail (T_1 = 0.4356 V at 1.4964 V), and the transistor
+   figure comes from the 10 mV/us ramp on the regulated rail (T_1 = 0.4402 V). These are the units that the
+   pending list gives as slow at ss_cold, and the difference was not analysed further. model_transitions is judged
+   at tt only, where the largest difference is 0.051 LSB.

@@ -25,8 +25,7 @@ TAPS = " ".join(f"t{k}" for k in range(1, UNITS + 1))
 # 213 s. At this rate a comparator delay of 10 ns moves a transition by 0.1 mV.
 # The ramp runs well past the input span, because at ff_hot the outer
 # transitions lie beyond 0.35 and 0.75 V.
-DECK = """\
-* array_dc: trim search and threshold sweeps
+CIRCUIT = """\
 .include "{header}"
 .include "{netlist}"
 
@@ -56,6 +55,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 let half = {half}
+"""
+
+SEARCH = """\
 
 * SAR over the trim code on unit 16, input at the reference
 let code = 0
@@ -76,6 +78,9 @@ while step < 6
 end
 set found = "$&code"
 echo "found_code = $found"
+"""
+
+DECK = "* array_dc: trim search and threshold sweeps\n" + CIRCUIT + SEARCH + """\
 
 * Threshold ramps at the reset code and at the found code
 save vh_source vrail {taps}

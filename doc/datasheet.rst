@@ -1,0 +1,585 @@
+=====================================
+tiq_adc datasheet
+=====================================
+
+1. Description
+==============
+
+tiq_adc is a 5-bit, 100 MS/s flash ADC on SKY130 for overcurrent detection on a motor-drive chip. It digitises the
+shunt amplifier's output over 0.39 to 0.71 V with a 10 mV LSB. Each of its 31 comparators is a threshold inverter
+(TIQ) whose switching point is set by the width and length ratio of its first stage and scales with that stage's
+supply. The first stages therefore run from their own regulated rail, vrail, which a 6-bit binary search trims at
+power-up until the midscale unit switches at the 0.55 V reference. The rail spans 1.35 to 1.61 V over the trim
+codes.
+
+The converter is built from the blocks below. Each is a SPICE subcircuit in ``spice/``, and tiq_cal is synthesised
+from ``rtl/tiq_cal.sv`` into sky130_fd_sc_hd cells.
+
+::
+
+   vin  --+--[switch]-- vh --> tiq_array: 31 x (lvt NMOS / PMOS inverter on vrail -> booster on vdd)
+   vref --+--[switch]   th, C_hold           | t[31:1]
+          (cal)                              +--> threg --> onehot (MAJ3, XOR) --> encoder --> outreg --> d[4:0]
+   vref, ibias --> regulator --> vrail       |      q16 = mid --> tiq_cal (binary search) --+
+                   5T OTA, PMOS pass,        |                                             |
+                   150 pF MIM, 64-tap string <------------- trim[5:0] ---------------------+--> cal_done, cal_err
+
+============  =============================================================================================
+Block         Function
+============  =============================================================================================
+th            Track-and-hold, 0.5 pF MIM, lvt NMOS switches on vin and vref, a half-size dummy switch
+tiq_array     31 threshold inverters with a three-inverter booster each, two end dummies, drawn in one row
+regulator     Five-transistor OTA, PMOS pass device, 150 pF MIM decoupling, 64-tap resistor string
+threg         31 flip-flops on the booster outputs
+onehot        Majority-of-three bubble filter and XOR row
+encoder       OR tree from the one-hot row to five bits
+outreg        Output register of d[4:0]
+tiq_cal       Binary search of the trim code on the midscale unit, 24 settling clocks a bit
+============  =============================================================================================
+
+2. Ports
+========
+
+The top cell ``tiq_adc`` (``spice/tiq_adc.spice``) has the ports listed below.
+
+==========  =========  =================  ===================================================================
+Port        Direction  Level              Function
+==========  =========  =================  ===================================================================
+vdd, vss    supply     1.71 to 1.89 V     Single supply, vrail is made inside
+vin         input      0.39 to 0.71 V     Converter input
+vref        input      0.55 V             Calibration target and regulator reference
+ibias       input      10 uA              Regulator bias, drawn out of the pin
+clk         input      100 MHz, 50 %      High tracks, the falling edge samples
+rst_n       input      logic, active low  Held low at least 1 us after vdd is in range, release starts calibration
+d[4:0]      output     logic              Code, valid after the second rising edge that follows the sample
+cal_done    output     logic              Search finished
+cal_err     output     logic              Search ended at code 0 or 63
+trim[5:0]   output     logic              Trim code in use
+==========  =========  =================  ===================================================================
+
+3. Operation
+============
+
+3.1 Power-up and reset
+----------------------
+
+rst_n must be held low while vdd rises and for at least 1 us after it is in range. The regulator starts at trim
+code 32 during that time, and its rail settles in 141 to 287 ns (regulator_startup, section 4). While rst_n is low,
+tiq_cal holds trim at 32, cal high and cal_done and cal_err low.
+
+3.2 Calibration
+---------------
+
+The release of rst_n starts the search. With cal high, the track-and-hold samples vref instead of vin, and tiq_cal
+sets one trim bit at a time from bit 5 down. Each trial code is held for 24 clocks while the rail settles, after
+which the synchronised output of unit 16 keeps or clears the bit. The search ends three clocks after the last bit,
+when cal falls and cal_done rises, 148 clocks after the release in the whole-converter run (adc_tran). cal_err is
+asserted when the search ends at code 0 or 63, where the rail could not reach the reference. A new low pulse on
+rst_n restarts the search from code 32.
+
+3.3 Conversion
+--------------
+
+With cal low, vh tracks vin while clk is high, and the falling edge of clk holds it. The units decide during the
+hold phase, threg captures them on the next rising edge, and outreg presents the code on the rising edge after
+that. A sample therefore appears on d[4:0] after the second rising edge that follows it. The bubble filter takes
+the majority of each unit and its neighbours before the XOR row, so one unit out of order costs at most one code.
+
+4. Characteristics
+==================
+
+4.1 Conditions
+--------------
+
+The figures are taken at the three sign-off corners listed below. The comparator array is simulated as drawn and
+extracted in every bench that holds it, and every other block from its schematic.
+
+=========  =======  =======  ======  ====================
+Corner     Process  vdd (V)  T (C)   Resistors, capacitors
+=========  =======  =======  ======  ====================
+tt         tt       1.80     27      typical
+ss_cold    ss       1.71     -40     high
+ff_hot     ff       1.89     125     low
+=========  =======  =======  ======  ====================
+
+4.2 Specification rows
+----------------------
+
+Every row of the specification and of the project's own configuration is listed below with its limit and its
+figure at each corner. The run column names the command that made the figure. "sim" is ``signoff sim
+signoff/tiq_adc.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` on the present circuits, "plots" is the same
+command as run by ``make plots`` (section 7), and "30 samples" is the row's fixed-seed mismatch run within
+``signoff run``. The sources are the extracted array with schematic blocks (extracted), the real-number model with
+its parameters from the same netlists (model), or the calibration logic in Icarus or the stock OpenROAD flow.
+Rows marked as stretch gate nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make test``
+runs every row again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 10 10 13
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+     - Status
+   * - function_tt, ramp error at tt (adc_tran)
+     - 1 LSB
+     - 0.41
+     -
+     -
+     - extracted
+     - sim
+     - met
+   * - ramp, ramp error of 64 samples at 100 MS/s (adc_tran)
+     - 1 LSB
+     - 0.41
+     - 1.97
+     - 3.51
+     - extracted
+     - sim
+     - missed at ss_cold, ff_hot
+   * - ramp_125, ramp error at 125 MS/s, stretch (adc_tran)
+     - 1 LSB
+     - 0.65
+     - 2.57
+     - 3.51
+     - extracted
+     - sim
+     - missed at ss_cold, ff_hot
+   * - cal_midscale, midscale error after calibration (adc_tran)
+     - 0.5 LSB
+     - 0.05
+     - 0.05
+     - 0.15
+     - extracted
+     - sim
+     - met
+   * - cal_clocks, clocks from reset release to cal_done (adc_tran)
+     - 160
+     - 148
+     - 148
+     - 148
+     - extracted
+     - sim
+     - met
+   * - power, total power at 100 MS/s (adc_tran)
+     - 6 mW at tt
+     - 1.74
+     - 1.35
+     - 2.81
+     - extracted
+     - sim
+     - met
+   * - dnl, DNL at the found code (array_dc)
+     - 0.9 LSB
+     - 0.15
+     - 0.49
+     - 0.47
+     - extracted
+     - plots
+     - met
+   * - missing_codes at the found code (array_dc)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - plots
+     - met
+   * - mismatch_yield, samples free of missing codes (array_dc)
+     - 25 of 30
+     -
+     - 0 of 30
+     -
+     - extracted
+     - 30 samples
+     - missed
+   * - inl, INL at the found code, stretch (array_dc)
+     - 0.5 LSB
+     - 0.12
+     - 2.29
+     - 3.56
+     - extracted
+     - plots
+     - missed at ss_cold, ff_hot
+   * - offset_before, midscale offset at code 32 (array_dc)
+     - recorded
+     - -0.94
+     - -4.08
+     - -0.32
+     - extracted
+     - plots
+     -
+   * - offset_after, midscale offset at the found code (array_dc)
+     - recorded
+     - -0.02
+     - -0.13
+     - -0.06
+     - extracted
+     - plots
+     -
+   * - gain_error_before, at code 32 (array_dc)
+     - recorded
+     - -1.58
+     - -11.68
+     - 17.98
+     - extracted
+     - plots
+     -
+   * - gain_error_after, at the found code (array_dc)
+     - recorded
+     - -0.70
+     - -10.32
+     - 18.48
+     - extracted
+     - plots
+     -
+   * - found_code, trim code found on transistors (array_dc)
+     - 2 to 61
+     - 40
+     - 56
+     - 35
+     - extracted
+     - plots
+     - met
+   * - found_code_mismatch, over 30 samples (array_dc)
+     - recorded
+     -
+     - 48 to 63
+     -
+     - extracted
+     - 30 samples
+     -
+   * - search_pinned, share of samples ending at 0 or 63 (array_dc)
+     - recorded
+     -
+     - 3 of 30
+     -
+     - extracted
+     - 30 samples
+     -
+   * - endpoint_lsb, endpoint LSB at the found code, mV (array_dc)
+     - recorded
+     - 9.77
+     - 6.56
+     - 16.16
+     - extracted
+     - plots
+     -
+   * - sndr, near-Nyquist SNDR, dB (model)
+     - 27 dB
+     - 30.05
+     - 20.59
+     - 17.96
+     - model
+     - plots
+     - missed at ss_cold, ff_hot
+   * - model_transitions, model against transistors (model)
+     - 0.25 LSB at tt
+     - 0.051
+     - 0.350
+     - 0.071
+     - model
+     - plots
+     - met
+   * - decision_time, unit 16 at 0.25 LSB overdrive, ns (unit_tran)
+     - 3 ns
+     - 2.58
+     - 10.94
+     - 1.22
+     - extracted
+     - sim
+     - missed at ss_cold
+   * - track_tau, at vin = 0.71 V, ns (th_tran)
+     - 0.8 ns
+     - 0.30
+     - 0.35
+     - 0.31
+     - extracted
+     - sim
+     - met
+   * - regulator_stability, least phase margin, degrees (regulator_ac)
+     - 45
+     - 49.4
+     - 53.1
+     - 48.0
+     - extracted
+     - sim
+     - met
+   * - loop_gain, least DC loop gain, dB (regulator_ac)
+     - 52 dB
+     - 9.7
+     - 18.4
+     - 5.8
+     - extracted
+     - sim
+     - missed
+   * - gate_margin, mV (regulator_ac)
+     - 100 mV
+     - 195
+     - 109
+     - 123
+     - extracted
+     - sim
+     - met
+   * - regulator_startup, settling time, ns (regulator_startup)
+     - 1000 ns
+     - 194
+     - 287
+     - 141
+     - extracted
+     - sim
+     - met
+   * - startup_level, rail error after start-up, mV (regulator_startup)
+     - 4 mV
+     - 32.7
+     - 71.9
+     - 10.0
+     - extracted
+     - sim
+     - missed
+   * - regulator_error, worst of codes 0, 32, 63, mV (regulator_dc)
+     - 4 mV
+     - 57.8
+     - 82.0
+     - 49.2
+     - extracted
+     - sim
+     - missed
+   * - load_regulation, worst code, mV (regulator_dc)
+     - 1 mV
+     - 30.1
+     - 0.86
+     - 96.5
+     - extracted
+     - sim
+     - missed at tt, ff_hot
+   * - regulator_sigma, vrail at code 32, mV (regulator_dc)
+     - 3 mV at tt
+     - 21.7
+     -
+     -
+     - extracted
+     - 30 samples
+     - missed
+   * - trim_settle_down, code 32 to 16, ns (regulator_trim)
+     - 200 ns
+     - 95
+     - 161
+     - 100
+     - extracted
+     - sim
+     - met
+   * - trim_settle_up, code 32 to 48, ns (regulator_trim)
+     - 200 ns
+     - 90
+     - 163
+     - 123
+     - extracted
+     - sim
+     - met
+   * - trim_step_down, step error, mV (regulator_trim)
+     - 4 mV
+     - 1.4
+     - 3.5
+     - 1.2
+     - extracted
+     - sim
+     - met
+   * - trim_step_up, step error, mV (regulator_trim)
+     - 4 mV
+     - 1.78
+     - 4.18
+     - 0.83
+     - extracted
+     - sim
+     - missed at ss_cold
+   * - logic_path, failed checks of the output path and search (logic_tran)
+     - 0
+     - 0
+     - 0
+     - 0
+     - kit cells, transistor level
+     - signoff run
+     - met
+   * - logic_bench, failed checks (logic_sim)
+     - 0
+     - 0
+     -
+     -
+     - Icarus, RTL
+     - sim
+     - met
+   * - logic_reset, unknown outputs after reset (logic_sim)
+     - 0
+     - 0
+     -
+     -
+     - Icarus, RTL
+     - sim
+     - met
+   * - logic_route, DRC violations after routing (logic_flow)
+     - 0
+     - 0
+     -
+     -
+     - stock flow
+     - sim
+     - met
+   * - logic_slack_slow, worst slack at the slow Liberty corner, ns (logic_flow)
+     - 0 ns
+     - 0.839
+     -
+     -
+     - stock flow
+     - sim
+     - met
+   * - logic_slack_fast, worst slack at the fast Liberty corner, ns (logic_flow)
+     - 0 ns
+     - 0.233
+     -
+     -
+     - stock flow
+     - sim
+     - met
+
+The figures marked "sim" for adc_tran, unit_tran, th_tran and the regulator benches were taken before the model was
+added, and the circuits have not changed since. logic_sim and logic_flow run once, not at a process corner, so
+their figures stand in the tt column. The logic_path figures are those of the last ``signoff run`` in CI, which
+met the row at every corner.
+
+4.3 Model
+---------
+
+The real-number model (``model/tiq_adc_model.sv``) is built by the model bench at each corner from block runs at
+that corner, and the table below lists its figures and the main parameters it took. The sine spans -1 dBFS of the
+corner's endpoint range, 511 cycles in 1024 samples at 100 MS/s, and the span sine runs over 0.39 to 0.71 V. The
+noise figures are estimates from ``.noise`` and say so in the bench's output. The runs are those of
+``make plots`` (section 7), on the extracted array with the other blocks from their schematics.
+
+=============================================  ========  ========  ========
+Figure                                         tt        ss_cold   ff_hot
+=============================================  ========  ========  ========
+SNDR, -1 dBFS of the endpoint range (dB)       30.05     20.59     17.96
+SNDR, 0.39 to 0.71 V (dB)                      30.07     16.67     18.75
+Sine peak to peak (mV)                         278.1     190.7     459.4
+Largest transition error (LSB)                 0.051     0.350     0.071
+Trim code found by the model                   39        56        34
+Trim code found on transistors                 40        56        35
+Calibration clocks in the model                149       149       149
+vrail at the reference, transistors (V)        1.4696    1.4964    1.4922
+S_16, threshold against rail                   0.295     0.394     0.223
+Track time constant at 0.39 V (ns)             0.175     0.169     0.215
+Track time constant at 0.71 V (ns)             0.304     0.347     0.307
+Rail time constant after a load step (ns)      5.35      6.25      4.85
+Decision of unit 16 at 2.5 mV (ns)             2.59      11.30     1.22
+Held noise, estimate (uV rms)                  54.9      48.5      64.7
+Unit input noise, estimate (uV rms)            64.3      39.4      103.8
+=============================================  ========  ========  ========
+
+The model's trim code differs from the transistors' by one at tt and ff_hot. At the transistors' found code,
+T_16 lies 0.25 and 0.61 mV below the reference (array_dc), while one trim code moves it by about 1 mV, so the
+last bit of the search turns on a fraction of a millivolt at these corners. The model counts 149 clocks from the
+release to cal_done, where the whole-converter run reads 148 from the edges of rst_n and cal_done. Neither figure
+is a row.
+
+The SNDR at ss_cold and ff_hot is set mostly by the array's INL at the found code. Quantising the same sine with
+the model's static transitions alone gives 22.0 and 18.2 dB, and at ss_cold the model's dynamic terms, among them
+a decision time of 11.3 ns at 2.5 mV, cost the remaining 1.4 dB. The transition error at ss_cold, which no row
+judges, comes from units 1 to 5 (design notes, section 3.1).
+
+4.4 Calibration logic
+---------------------
+
+logic_sim runs the calibration search of ``rtl/tiq_cal.sv`` in Icarus against sets of transition voltages with
+known answers, including codes near 0, 32 and 63, a reference exactly at T_16 and a reset asserted again in the
+middle of a search. logic_flow runs the kit's stock OpenROAD flow on the same RTL for sky130hd at 100 MHz, with
+the slow and fast Liberty corners and a 5 % derate. Its figures are given in section 4.2. The whole flow took
+75 s of wall time in ``signoff sim signoff/tiq_adc.toml logic_flow`` on the 8-core design machine.
+
+5. Crossings and mismatch
+=========================
+
+The crossing corners (sf, fs, ff at 1.71 V and the RC extremes) are reported in "tiq_adc crossing corners". They
+are run outside CI by ``make crossings``. The search pins at a trim end at sf_cold, sf_hot and fs_hot, the array
+loses a code at fs_cold, and the regulator's static error, dropout at trim code 63 and 125 C and a least phase
+margin of 42.6 degrees at ss_cold_rc_low are open there.
+
+The mismatch rows use 30 fixed-seed samples. At ss_cold no sample of the array is free of missing codes (3 to 8
+missing codes a sample), and the search ends at codes 48 to 63, at 63 in 3 samples. At tt the rail's sigma at code
+32 is 21.7 mV. The short first stages of the array and the OTA's input pair set these figures (design notes,
+sections 2.3 and 2.4).
+
+6. Power
+========
+
+The table below gives the supply power of the whole converter at 100 MS/s over the ramp and sine of adc_tran, and
+the regulator's own supply current at trim code 32 (regulator_dc), of which 350 uA is the bleed of the resistor
+string.
+
+=========================================  =======  =======  =======
+Figure                                     tt       ss_cold  ff_hot
+=========================================  =======  =======  =======
+Total power at 100 MS/s (mW)               1.74     1.35     2.81
+Regulator supply current, code 32 (uA)     521      530      554
+=========================================  =======  =======  =======
+
+7. Plots
+========
+
+The plots below are made by ``make plots``, which runs array_dc at the three corners, adc_tran at tt and the model
+bench at the three corners with ``signoff sim --samples 0`` into ``build/plots/``, and then ``tools/plots.py``.
+Each plot names the run that made it in its caption. For the plots committed here, the 125 MS/s run of
+adc_tran, which no plot reads, was stopped before it ended, and the model runs and ``tools/plots.py`` were then
+started by hand with the target's own command lines.
+
+.. figure:: plot_transfer.png
+
+   Transfer and DNL/INL of the extracted array at its found trim code at tt, ss_cold and ff_hot (array_dc).
+
+.. figure:: plot_calibration.png
+
+   Trim code and vrail against time during calibration at tt (adc_tran, extracted array).
+
+.. figure:: plot_spectrum.png
+
+   Output spectrum of the real-number model at tt, ss_cold and ff_hot for the near-Nyquist sine of the sndr row.
+
+.. figure:: tiq_array_layout.png
+
+   The drawn comparator array, from ``make layout-png``.
+
+8. Open items
+=============
+
+The rows and items below are not met, and ``signoff/pending`` lists each with its figures and reason. CI prints
+that list, and ``signoff run`` ends with SIGNOFF OPEN while it holds a row that fails.
+
+==========================  ===============================================================================
+Item                        Figures and cause
+==========================  ===============================================================================
+ramp                        1.97 LSB at ss_cold and 3.51 LSB at ff_hot. The low units decide too slowly at
+                            ss_cold, and the INL at the found code is 3.56 LSB at ff_hot.
+sndr                        20.6 dB at ss_cold and 18.0 dB at ff_hot on the model, for the ramp row's cause.
+mismatch_yield              0 of 30 samples free of missing codes at ss_cold. The short first stages match
+                            poorly, and about 12 to 16 times their width would be needed.
+decision_time               10.9 ns at ss_cold for unit 16 at 0.25 LSB overdrive.
+regulator_error             49 to 82 mV. The OTA's gain of 12 to 17 leaves this static error.
+load_regulation             30.1 mV at tt and 96.5 mV at ff_hot, for the same cause.
+regulator_sigma             21.7 mV at tt, set by the OTA's pair and mirror.
+loop_gain                   5.8 to 18.4 dB least DC loop gain, against 52 dB.
+startup_level               10 to 72 mV, the regulator's static error.
+trim_step_up                4.18 mV at ss_cold, not analysed.
+switch_tenth_width          The planted slow sampling switch lowers the model's SNDR at tt from 30.05 to
+                            26.39 dB, but the sndr row already fails at ss_cold and ff_hot, so the fault
+                            cannot be caught until that row is met.
+crossing corners            Trim reach at sf_cold, sf_hot and fs_hot, a missing code at fs_cold, the
+                            regulator's error and dropout at 1.71 V and 125 C, and 42.6 degrees of phase
+                            margin at ss_cold_rc_low.
+==========================  ===============================================================================
+
+The attempts on the array and on the regulator are recorded in the design notes, sections 2.3 and 2.4.

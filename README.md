@@ -17,11 +17,14 @@ inverter and scales with that inverter's supply, so the array runs from its own 
 
 ## 1. Results
 
-The table below gives the figures of the present circuits at the sign-off corners tt (tt, 1.8 V, 27 C), ss_cold (ss,
-1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C). The comparator array is simulated as drawn and extracted
+The table below follows section 4 of "tiq_adc datasheet", which also names the run of each figure. It
+gives the figures of the present circuits at the sign-off corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C) and ff_hot (ff, 1.89 V, 125 C). The comparator array is simulated as drawn and extracted
 (build/layout/tiq_array.gds), every other block from its schematic. The figures come from `signoff sim
 signoff/tiq_adc.toml` of the named bench at each corner with `--samples 0`, and the mismatch figures from its 30
-fixed-seed samples. `signoff run signoff/tiq_adc.toml`, the last step of `make test`, runs the same benches. A blank
+fixed-seed samples. The model rows come from the real-number model (model/tiq_adc_model.sv), built at each corner
+from block runs at that corner, and the logic rows from Icarus and the stock OpenROAD flow, which run once.
+`signoff run signoff/tiq_adc.toml`, the last step of `make test`, runs the same benches. A blank
 value means that the bench measured nothing there, and `signoff/pending` gives the reason.
 
 | Figure (bench)                                    | Limit      | tt      | ss_cold | ff_hot  | Status                 |
@@ -40,6 +43,9 @@ value means that the bench measured nothing there, and `signoff/pending` gives t
 | Mismatch samples free of missing codes (array_dc) | 25 of 30   |         | 0       |         | missed                 |
 | Found code over 30 mismatch samples (array_dc)    | recorded   |         | 48 to 63, 3 at 63 |  |                   |
 | Endpoint LSB at the found code (array_dc)         | recorded   | 9.77 mV | 6.56 mV | 16.16 mV |                       |
+| Near-Nyquist SNDR, model (model)                  | 27 dB      | 30.05   | 20.59   | 17.96   | missed at ss_cold and ff_hot |
+| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.051 | 0.350 | 0.071   | met at tt       |
+| Trim code found by the model (model)              | recorded   | 39      | 56      | 34      |                      |
 | Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.58    | 10.94   | 1.22    | missed at ss_cold      |
 | Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.30    | 0.35    | 0.31    | met                    |
 | Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 57.8   | 82.0    | 49.2    | missed                 |
@@ -53,6 +59,10 @@ value means that the bench measured nothing there, and `signoff/pending` gives t
 | Trim settling down / up (regulator_trim)          | 200 ns     | 95 / 90 | 161 / 163 | 100 / 123 | met              |
 | Trim step error down / up (regulator_trim)        | 4 mV       | 1.4 / 1.8 | 3.5 / 4.2 | 1.2 / 0.8 | up missed at ss_cold |
 | Regulator supply, code 32 (regulator_dc)          |            | 521 uA  | 530 uA  | 554 uA  | bleed 350 uA           |
+| Failed checks of the logic bench (logic_sim)      | 0          | 0       |         |         | met, no corner         |
+| Unknown outputs after reset (logic_sim)           | 0          | 0       |         |         | met, no corner         |
+| Route DRC violations, stock flow (logic_flow)     | 0          | 0       |         |         | met, no corner         |
+| Worst slack, slow / fast Liberty (logic_flow)     | 0 ns       | 0.839 / 0.233 |   |         | met, no corner         |
 
 The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 82 mV, because
 the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.500 and 1.496 V with an ideal
@@ -96,7 +106,8 @@ runs it. `make layout-png` renders doc/tiq_array_layout.png. `.ci/run` installs 
 (th_tran, unit_dc, unit_tran, regulator_trim, logic_tran) at tt, ss_cold and ff_hot. `make crossings` runs each
 block's shortest bench once at the eight crossing corners of crossings/tiq_adc_crossings.toml, outside CI, with
 `CROSSINGS_JOBS` simulations at a time (two by default, about 90 min), and `python3 tools/crossings_table.py`
-prints the table of "tiq_adc crossing corners" from its outputs.
+prints the table of "tiq_adc crossing corners" from its outputs. `make plots` runs array_dc and the model bench at
+the three corners and adc_tran at tt into build/plots, outside CI, and draws the plots of the datasheet into doc/.
 
 ## 4. Layout of the repository
 
@@ -104,6 +115,8 @@ prints the table of "tiq_adc crossing corners" from its outputs.
 |-------------|--------------------------------------------------------------------------|
 | spice/      | One block a file, and the top cell                                       |
 | rtl/        | The calibration search in SystemVerilog and its Icarus testbench         |
+| model/      | Real-number model of the converter and its Icarus benches                |
+| flow/       | Stock OpenROAD flow configuration of the calibration logic               |
 | benches/    | ngspice decks of the benches                                             |
 | tiq/        | Python measurement scripts of the benches                                |
 | tools/      | Table, synthesis and netlist scripts                                     |
@@ -111,4 +124,4 @@ prints the table of "tiq_adc crossing corners" from its outputs.
 | tests/      | Tests of the measurement scripts, test cases and planted faults          |
 | signoff/    | Sign-off configuration, the locked limits and the pending list           |
 | crossings/  | Configuration of the crossing corners, run by make crossings             |
-| doc/        | Design review, design notes and the crossing corners                     |
+| doc/        | Datasheet, design review, design notes, crossing corners and plots       |
