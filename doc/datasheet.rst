@@ -580,6 +580,8 @@ switch_tenth_width          The planted slow sampling switch lowers the model's 
 crossing corners            Trim reach at sf_cold, sf_hot and fs_hot, a missing code at fs_cold, the
                             regulator's error and dropout at 1.71 V and 125 C, and 42.6 degrees of phase
                             margin at ss_cold_rc_low.
+CI run time                 3321 s for ``.ci/run`` on a clean clone against an aim of 30 minutes, set by the
+                            whole-converter runs of adc_tran at 36 to 41 min each.
 ==========================  ===============================================================================
 
 The attempts on the array and on the regulator are recorded in the design notes, sections 2.3 and 2.4.
