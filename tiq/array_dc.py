@@ -122,6 +122,22 @@ quit
 """
 
 
+FATAL = re.compile(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:timestep too small|simulation\(s\) aborted).*$")
+
+
+def run_deck(folder, name, text, fatal=FATAL):
+    """Writes NAME.sp into folder, runs ngspice on it there and returns its log, kept as NAME.log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    lines = fatal.findall(log)
+    if done.returncode != 0 or lines:
+        raise MeasureError(f"ngspice failed on {deck.name} (exit {done.returncode}): {lines[:2]}")
+    return log
+
+
 def trim_sources():
     return "\n".join(f"vtrim{bit}     trim{bit} 0 {{vdd*(floor(trim/{2 ** bit})-2*floor(trim/{2 ** (bit + 1)}))}}"
                      for bit in range(6))
@@ -209,19 +225,12 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"error: array_dc needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})")
         return 1
-    deck = folder / "array_dc.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, reference=REFERENCE, trim_sources=trim_sources(),
-                                taps=TAPS, half=half, start=RAMP_START, ramp_low=RAMP[0], ramp_high=RAMP[1], ramp_span=RAMP[2], stop_full=RAMP_START + RAMP[2],
-                                stop_narrow=RAMP_START + NARROW[2], narrow_low=NARROW[0], narrow_high=NARROW[1],
-                                narrow_span=NARROW[2], slope_span=SLOPE_SPAN))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "array_dc.log").write_text(log)
-    fatal = re.findall(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:timestep too small|simulation\(s\) aborted).*$", log)
-    if done.returncode != 0 or fatal:
-        print(f"error: ngspice failed on array_dc.sp (exit {done.returncode}): {fatal[:2]}")
-        return 1
+    deck = DECK.format(header=header, netlist=netlist, reference=REFERENCE, trim_sources=trim_sources(),
+                       taps=TAPS, half=half, start=RAMP_START, ramp_low=RAMP[0], ramp_high=RAMP[1],
+                       ramp_span=RAMP[2], stop_full=RAMP_START + RAMP[2], stop_narrow=RAMP_START + NARROW[2],
+                       narrow_low=NARROW[0], narrow_high=NARROW[1], narrow_span=NARROW[2], slope_span=SLOPE_SPAN)
     try:
+        log = run_deck(folder, "array_dc", deck)
         result = figures(folder, half, log)
     except MeasureError as error:
         print(f"error: array_dc: {error}")

@@ -35,7 +35,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 """
-LOADS = "\n".join(f"cl{k:<3d} t{k:<3d} 0  2f" for k in range(1, UNITS + 1))
+def loads(tap):
+    """A 2 fF load on each output of an array whose taps are named tap1 to tap31."""
+    return "\n".join(f"c{tap}{k:<3d} {tap}{k:<3d} 0  2f" for k in range(1, UNITS + 1))
+
+
+LOADS = loads("t")
 
 
 # ---------------------------------------------------------------------------
@@ -185,7 +190,6 @@ quit
 def hold_deck(header, netlist, rail):
     """Track-and-hold into the array: pedestals, track time constants and sampled noise."""
     copy_taps = " ".join(f"u{k}" for k in range(1, UNITS + 1))
-    copy_loads = LOADS.replace(" t", " u").replace("cl", "cu")
     return f"""* model: track-and-hold into the array
 .include "{header}"
 .include "{netlist}"
@@ -213,7 +217,7 @@ vstep   step_s 0 pwl(0 0.70 5n 0.70 5.02n 0.71 25n 0.71 25.02n 0.40 45n 0.40 45.
 rstep   step_s step 50
 xtrack  step vref vdd cal vt vdd 0 th
 xcopy   vt vrail vdd 0 {copy_taps} tiq_array
-{copy_loads}
+{loads('u')}
 
 {CONTROL}save vh vt
 tran 5p 67n
@@ -264,15 +268,7 @@ FATAL = re.compile(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:timestep too small|simu
 
 
 def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    fatal = FATAL.findall(log)
-    if done.returncode != 0 or fatal:
-        raise MeasureError(f"ngspice failed on {deck.name} (exit {done.returncode}): {fatal[:2]}")
-    return log
+    return array_dc.run_deck(folder, name, text, FATAL)
 
 
 def echoed(log, name):
