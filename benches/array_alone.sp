@@ -1,10 +1,9 @@
 * array_alone: comparator array on a fixed rail, thresholds from a slow ramp
 * ---------------------------------------------------------------------------
-* array_alone.sp  DNL and missing codes of the array alone
+* array_alone.sp  Array alone on a fixed rail, slow ramp
 * ---------------------------------------------------------------------------
 
 .include ../spice/tiq_array.spice
-.csparam half = {vdd/2}
 
 * ---- Supplies and input -----------------------------------------------------
 * The ramp rises at 10 mV/us, so a 10 ns comparator delay moves a transition
@@ -53,84 +52,16 @@ cl31  t31  0  2f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 save vh t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 tran 10n 77u 0 20n
 
-* ---- Transitions ------------------------------------------------------------
-meas tran tk01 find v(vh) when v(t1)=half rise=1
-meas tran tk02 find v(vh) when v(t2)=half rise=1
-meas tran tk03 find v(vh) when v(t3)=half rise=1
-meas tran tk04 find v(vh) when v(t4)=half rise=1
-meas tran tk05 find v(vh) when v(t5)=half rise=1
-meas tran tk06 find v(vh) when v(t6)=half rise=1
-meas tran tk07 find v(vh) when v(t7)=half rise=1
-meas tran tk08 find v(vh) when v(t8)=half rise=1
-meas tran tk09 find v(vh) when v(t9)=half rise=1
-meas tran tk10 find v(vh) when v(t10)=half rise=1
-meas tran tk11 find v(vh) when v(t11)=half rise=1
-meas tran tk12 find v(vh) when v(t12)=half rise=1
-meas tran tk13 find v(vh) when v(t13)=half rise=1
-meas tran tk14 find v(vh) when v(t14)=half rise=1
-meas tran tk15 find v(vh) when v(t15)=half rise=1
-meas tran tk16 find v(vh) when v(t16)=half rise=1
-meas tran tk17 find v(vh) when v(t17)=half rise=1
-meas tran tk18 find v(vh) when v(t18)=half rise=1
-meas tran tk19 find v(vh) when v(t19)=half rise=1
-meas tran tk20 find v(vh) when v(t20)=half rise=1
-meas tran tk21 find v(vh) when v(t21)=half rise=1
-meas tran tk22 find v(vh) when v(t22)=half rise=1
-meas tran tk23 find v(vh) when v(t23)=half rise=1
-meas tran tk24 find v(vh) when v(t24)=half rise=1
-meas tran tk25 find v(vh) when v(t25)=half rise=1
-meas tran tk26 find v(vh) when v(t26)=half rise=1
-meas tran tk27 find v(vh) when v(t27)=half rise=1
-meas tran tk28 find v(vh) when v(t28)=half rise=1
-meas tran tk29 find v(vh) when v(t29)=half rise=1
-meas tran tk30 find v(vh) when v(t30)=half rise=1
-meas tran tk31 find v(vh) when v(t31)=half rise=1
-
-* ---- Linearity against the endpoint line ------------------------------------
-let tk = vector(31)
-let tk[0] = tk01
-let tk[1] = tk02
-let tk[2] = tk03
-let tk[3] = tk04
-let tk[4] = tk05
-let tk[5] = tk06
-let tk[6] = tk07
-let tk[7] = tk08
-let tk[8] = tk09
-let tk[9] = tk10
-let tk[10] = tk11
-let tk[11] = tk12
-let tk[12] = tk13
-let tk[13] = tk14
-let tk[14] = tk15
-let tk[15] = tk16
-let tk[16] = tk17
-let tk[17] = tk18
-let tk[18] = tk19
-let tk[19] = tk20
-let tk[20] = tk21
-let tk[21] = tk22
-let tk[22] = tk23
-let tk[23] = tk24
-let tk[24] = tk25
-let tk[25] = tk26
-let tk[26] = tk27
-let tk[27] = tk28
-let tk[28] = tk29
-let tk[29] = tk30
-let tk[30] = tk31
-let width = tk[1,30] - tk[0,29]
-let lsb = (tk[30] - tk[0])/30
-let dnl_lsb = vecmax(abs(width/lsb - 1))
-let missing = width le 0
-let missing_codes = mean(missing)*length(missing)
-let endpoint_lsb_mv = 1e3*lsb
-echo "dnl_lsb = $&dnl_lsb"
-echo "missing_codes = $&missing_codes"
-echo "endpoint_lsb_mv = $&endpoint_lsb_mv"
+* ---- Unit outputs for the decoder -------------------------------------------
+* The post script reads the codes through the converter's own decoder.
+wrdata array_alone.dat vh t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
+quit
 .endc
 
 .end

@@ -62,6 +62,25 @@ def test_missing_code_found(tmp_path):
     assert result["missing_codes"] == 1 and result["no_missing"] == 0
 
 
+def test_swapped_pair_keeps_every_code(tmp_path):
+    after = IDEAL.copy()
+    after[15], after[16] = 0.553, 0.552
+    write_case(tmp_path, IDEAL, after)
+    result = array_dc.figures(tmp_path, HALF, "found_code = 32\n")
+    assert result["missing_codes"] == 0 and result["no_missing"] == 1
+    assert result["units_out_of_order"] == 1
+    assert result["narrowest_code_lsb"] == pytest.approx(0.1, abs=0.03)
+    assert result["sweep_resolution_mv"] == pytest.approx(0.2, rel=0.01)
+
+
+@pytest.mark.parametrize("code, free", [(0, 0), (1, 1), (62, 1), (63, 0)])
+def test_pinned_search_is_not_free(tmp_path, code, free):
+    write_case(tmp_path, IDEAL, IDEAL)
+    result = array_dc.figures(tmp_path, HALF, f"found_code = {code}\n")
+    assert result["missing_codes"] == 0
+    assert result["no_missing"] == free and result["search_pinned"] == 1 - free
+
+
 def test_missing_or_garbled_runs(tmp_path):
     write_case(tmp_path, IDEAL, IDEAL)
     with pytest.raises(MeasureError):

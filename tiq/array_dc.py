@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tiq.measure import REFERENCE, UNITS, MeasureError, linearity, print_figures, rising_crossing
+from tiq.decoder import converter_decoder
+from tiq.measure import (REFERENCE, UNITS, MeasureError, code_linearity, code_widths, print_figures, rising_crossing,
+                         sweep_events, units_out_of_order)
 
 RAMP_START = 2e-6
 RAMP = (0.20, 0.95, 75e-6)
@@ -176,10 +178,22 @@ def rail_at(table, value):
     return float(np.interp(value, table["vh"], table["vrail"]))
 
 
-def figures(folder, half, log):
+def output_linearity(table, half, decode):
+    """Linearity of the codes that the decoder outputs over a threshold ramp, and the ramp's resolution."""
+    sweep = table["vh"]
+    waves = np.array([table[f"t{k}"] for k in range(1, UNITS + 1)])
+    initial, events = sweep_events(sweep, waves, half)
+    resolution = float(np.max(np.diff(sweep)))
+    widths = code_widths(float(sweep[0]), float(sweep[-1]), initial, events, decode)
+    return code_linearity(widths, float(sweep[0]), resolution) | {"resolution_v": resolution}
+
+
+def figures(folder, half, log, decode=None):
+    decode = decode or converter_decoder().codes
     found = re.findall(r"(?m)^found_code = (\d+)\s*$", log)
     if len(found) != 1:
         raise MeasureError("the search printed no found code")
+    code = int(found[0])
     names = ["vh_source", "vrail", *TAPS.split()]
     before = ramp_part(read_table(folder / "sweep_32.dat", names))
     after = ramp_part(read_table(folder / "sweep_found.dat", names))
@@ -187,15 +201,18 @@ def figures(folder, half, log):
     upper = ramp_part(read_table(folder / "slope_upper.dat", ["vh_source", "vrail", "t16"]))
 
     levels_before, levels_after = transitions(before, half), transitions(after, half)
-    plain, calibrated = linearity(levels_before), linearity(levels_after)
+    plain, calibrated = output_linearity(before, half, decode), output_linearity(after, half, decode)
     edge_lower = rising_crossing(lower["vh"], lower["t16"], half)
     edge_upper = rising_crossing(upper["vh"], upper["t16"], half)
     rail_lower, rail_upper = rail_at(lower, REFERENCE), rail_at(upper, REFERENCE)
     slope = (edge_upper - edge_lower) / (rail_upper - rail_lower) if rail_upper != rail_lower else math.nan
 
+    # A search that ends at either end of the trim has no calibrated code, so
+    # its sample is not free of missing codes whatever its transfer.
+    pinned = int(code in (0, 63))
     result = {
-        "found_code": int(found[0]),
-        "search_pinned": int(int(found[0]) in (0, 63)),
+        "found_code": code,
+        "search_pinned": pinned,
         "t16_code32_v": levels_before[15],
         "t16_found_v": levels_after[15],
         "vrail_code32_v": rail_at(before, REFERENCE),
@@ -204,7 +221,10 @@ def figures(folder, half, log):
         "dnl_lsb": calibrated["dnl_lsb"],
         "inl_lsb": calibrated["inl_lsb"],
         "missing_codes": calibrated["missing_codes"],
-        "no_missing": calibrated["no_missing"],
+        "no_missing": int(calibrated["no_missing"] and not pinned),
+        "narrowest_code_lsb": calibrated["narrowest_code_lsb"],
+        "units_out_of_order": units_out_of_order(levels_after),
+        "sweep_resolution_mv": calibrated["resolution_v"] * 1e3,
         "endpoint_lsb_mv": calibrated["lsb_v"] * 1e3,
         "offset_before_lsb": plain["offset_lsb"],
         "offset_after_lsb": calibrated["offset_lsb"],

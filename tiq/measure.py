@@ -70,37 +70,106 @@ def code_transition(inputs, codes, code):
 
 
 # ---------------------------------------------------------------------------
-# Static linearity
+# Static linearity at the decoder's output
 # ---------------------------------------------------------------------------
 
-def linearity(transitions):
-    """DNL, INL, missing codes, offset and gain error of 31 transitions (volts, unit 1 first).
+def sweep_events(sweep, waves, level):
+    """Thermometer at the sweep's start, and every crossing of level as (input, unit index), in input order.
 
-    A transition that is absent (nan) leaves the figures that need it as nan, and
-    counts its neighbouring codes as missing.
+    waves holds one row of unit outputs per unit, sampled on sweep. A unit that
+    crosses back and forth gives every crossing, so its bubbles reach the decoder.
     """
-    levels = np.asarray(transitions, dtype=float)
+    sweep = _finite("sweep", sweep)
+    waves = _finite("unit outputs", waves)
+    if waves.shape != (UNITS, sweep.size) or sweep.size < 2:
+        raise MeasureError(f"expected {UNITS} unit outputs of {sweep.size} points, got shape {waves.shape}")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError("sweep does not rise monotonically")
+    above = waves > level
+    events = []
+    for unit, row in enumerate(waves):
+        for i in np.flatnonzero(above[unit, :-1] != above[unit, 1:]):
+            fraction = (level - row[i]) / (row[i + 1] - row[i])
+            events.append((float(sweep[i] + fraction * (sweep[i + 1] - sweep[i])), unit))
+    return above[:, 0].copy(), sorted(events)
+
+
+def step_events(levels):
+    """Events of units that each switch once, low to high, at the given transitions (volts, unit 1 first)."""
+    levels = _finite("transitions", levels)
     if levels.shape != (UNITS,):
         raise MeasureError(f"expected {UNITS} transitions, got {levels.size}")
-    widths = np.diff(levels)
-    absent = ~np.isfinite(levels)
-    missing = int(np.sum(~(widths > 0)))
+    return np.zeros(UNITS, dtype=bool), sorted((float(level), unit) for unit, level in enumerate(levels))
+
+
+def code_widths(start, stop, initial, events, decode):
+    """Input span between start and stop over which the decoder outputs each code 0 to 31."""
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasureError("the sweep's ends are not two finite inputs in rising order")
+    positions = [position for position, _ in events]
+    if positions and (positions[0] < start or positions[-1] > stop):
+        raise MeasureError("a transition lies outside the sweep")
+    states = np.empty((len(events) + 1, UNITS), dtype=bool)
+    states[0] = initial
+    for index, (_, unit) in enumerate(events, start=1):
+        states[index] = states[index - 1]
+        states[index, unit] = not states[index - 1, unit]
+    codes = np.asarray(decode(states))
+    if codes.shape != (len(states),) or np.any((codes < 0) | (codes > UNITS)):
+        raise MeasureError("the decoder gave a code outside 0 to 31")
+    spans = np.diff([start, *positions, stop])
+    return np.bincount(codes, weights=spans, minlength=UNITS + 1)
+
+
+def code_linearity(widths, start, resolution):
+    """DNL, INL, missing codes, offset and gain error of the decoder's output, from its code widths.
+
+    Code k's transition is where the codes below it have used up their widths,
+    the code-density view, so a transfer that is not monotonic still gives
+    every code its true width. A code narrower than the sweep's resolution counts
+    as missing, and so does an end code that the sweep never reaches.
+    """
+    widths = _finite("code widths", widths)
+    if widths.shape != (UNITS + 1,) or np.any(widths < 0):
+        raise MeasureError(f"expected {UNITS + 1} code widths that are not negative")
+    if not (math.isfinite(resolution) and resolution > 0):
+        raise MeasureError("the sweep's resolution is not a positive number")
+    inner = widths[1:UNITS]
+    missing = int(np.sum(inner < resolution)) + int(widths[0] <= 0) + int(widths[UNITS] <= 0)
     result = {"missing_codes": missing, "no_missing": int(missing == 0)}
-    if absent[0] or absent[-1]:
-        return result | dict.fromkeys(("lsb_v", "dnl_lsb", "inl_lsb", "offset_lsb", "gain_error_lsb"), math.nan)
+    if widths[0] <= 0 or widths[UNITS] <= 0:
+        return result | dict.fromkeys(("lsb_v", "dnl_lsb", "inl_lsb", "narrowest_code_lsb", "offset_lsb",
+                                       "gain_error_lsb"), math.nan)
+    levels = start + np.cumsum(widths)[:UNITS]
     endpoint = (levels[-1] - levels[0]) / (UNITS - 1)
     if endpoint <= 0:
-        raise MeasureError("the last transition is not above the first")
-    dnl = widths / endpoint - 1
+        raise MeasureError("the last code transition is not above the first")
+    dnl = inner / endpoint - 1
     inl = (levels - levels[0]) / endpoint - np.arange(UNITS)
-    result |= {
+    return result | {
         "lsb_v": float(endpoint),
-        "dnl_lsb": float(np.max(np.abs(dnl))) if np.all(np.isfinite(dnl)) else math.nan,
-        "inl_lsb": float(np.max(np.abs(inl))) if np.all(np.isfinite(inl)) else math.nan,
-        "offset_lsb": float((levels[15] - REFERENCE) / LSB) if np.isfinite(levels[15]) else math.nan,
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "narrowest_code_lsb": float(np.min(inner) / endpoint),
+        "offset_lsb": float((levels[15] - REFERENCE) / LSB),
         "gain_error_lsb": float((levels[-1] - levels[0]) / LSB - (UNITS - 1)),
+        "levels": levels, "dnl": dnl, "inl": inl,
     }
-    return result
+
+
+def decoded_linearity(levels, decode, resolution, margin=2 * LSB):
+    """code_linearity for units that each switch once at the given transitions."""
+    initial, events = step_events(levels)
+    start, stop = events[0][0] - margin, events[-1][0] + margin
+    return code_linearity(code_widths(start, stop, initial, events, decode), start, resolution)
+
+
+def units_out_of_order(levels):
+    """Transitions at or below the one before them in unit order; an absent one counts both neighbours."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (UNITS,):
+        raise MeasureError(f"expected {UNITS} transitions, got {levels.size}")
+    return int(np.sum(~(np.diff(levels) > 0)))
 
 
 # ---------------------------------------------------------------------------

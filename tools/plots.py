@@ -26,7 +26,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from tiq import adc_tran, array_dc, spectrum  # noqa: E402
-from tiq.measure import LSB, UNITS, MeasureError, linearity  # noqa: E402
+from tiq.decoder import converter_decoder  # noqa: E402
+from tiq.measure import LSB, UNITS, MeasureError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "tiq_adc.limits.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -118,17 +119,10 @@ def read_transfer(out, corner):
 
     names = ["vh_source", "vrail", *array_dc.TAPS.split()]
     table = array_dc.ramp_part(array_dc.read_table(folder / "sweep_found.dat", names))
-    levels = array_dc.transitions(table, half)
-    absent = [k for k, level in enumerate(levels, start=1) if not math.isfinite(level)]
-    if absent:
-        raise MeasureError(f"{folder.name}: units {absent} never switch on the ramp")
-
-    endpoint = (levels[-1] - levels[0]) / (UNITS - 1)
-    dnl = np.diff(levels) / endpoint - 1
-    inl = (levels - levels[0]) / endpoint - np.arange(UNITS)
-    figures = linearity(levels)
-    if not math.isclose(np.max(np.abs(dnl)), figures["dnl_lsb"], rel_tol=1e-9):
-        raise MeasureError(f"{folder.name}: per-code DNL disagrees with tiq.measure.linearity")
+    decoded = array_dc.output_linearity(table, half, converter_decoder().codes)
+    if decoded["missing_codes"] or "levels" not in decoded:
+        raise MeasureError(f"{folder.name}: the decoded ramp has missing codes, so its transfer is not drawn")
+    levels, dnl, inl = decoded["levels"], decoded["dnl"], decoded["inl"]
     return {"folder": folder, "levels": levels, "dnl": dnl, "inl": inl, "code": int(found[0]),
             "span": (float(table["vh"][0]), float(table["vh"][-1]))}
 
