@@ -21,15 +21,16 @@
 
 * Slow ramps across T_1, T_16 and T_31, the main ramp, then a near-Nyquist
 * sine for the power figure. T_1 and T_31 move with the endpoint LSB, from
-* about 7 mV at ss_cold to 16 mV at ff_hot, and at ss_cold the low units read
-* T_1 up to 40 mV late. The outer ramps therefore run 2.5 mV a sample, the
-* low one up to 0.50 V and the high one from 0.60 to 0.88 V. Each part starts
-* with samples held at its first level, so a code that is still settling from
-* the step before is not read as a transition. The main ramp follows a
-* 0.53 V step down from the high ramp, after which the low units at ss_cold
-* take six samples to read code 0 again, so it waits ten.
+* about 7 mV at ss_cold to 16 mV at ff_hot, and a straight transfer with a
+* 17 mV LSB puts T_1 at 0.295 V. At ss_cold the low units read T_1 up to
+* 40 mV late. The outer ramps therefore run 2.5 mV a sample, the low one from
+* 0.26 to 0.50 V and the high one from 0.60 to 0.88 V. Each part starts with
+* samples held at its first level, so a code that is still settling from the
+* step before is not read as a transition. The main ramp follows a 0.53 V
+* step down from the high ramp, after which the low units at ss_cold take six
+* samples to read code 0 again, so it waits ten.
 .param slow       = 2.5m     fine       = 1m
-.param low_start  = 0.30     low_count  = 80
+.param low_start  = 0.26     low_count  = 96
 .param mid_start  = 0.535    mid_count  = 30
 .param high_start = 0.60     high_count = 112
 .param ramp_start = 0.35     ramp_step  = {0.4/63}

@@ -14,6 +14,8 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 10e-9
 VDD = 1.8
 IDEAL = 0.39 + LSB * np.arange(1, 32)
+LOW_START = 0.26
+LOW_SAMPLES = 97
 RAMP_SAMPLES = 64
 SETTLE = 4
 RAMP_SETTLE = 10
@@ -23,7 +25,8 @@ SINE_SAMPLES = 32
 def schedule(sine_amplitude=0.16):
     """Sample inputs as the bench orders them: three slow ramps, the main ramp and the sine, each after settle samples."""
     sine = 0.55 + sine_amplitude * np.sin(2 * np.pi * 15 / SINE_SAMPLES * (np.arange(SINE_SAMPLES + 2) + 0.25))
-    parts = [np.full(SETTLE, 0.30), 0.30 + 0.0025 * np.arange(81), np.full(SETTLE, 0.535), 0.535 + 0.001 * np.arange(31),
+    parts = [np.full(SETTLE, LOW_START), LOW_START + 0.0025 * np.arange(LOW_SAMPLES), np.full(SETTLE, 0.535),
+             0.535 + 0.001 * np.arange(31),
              np.full(SETTLE, 0.60), 0.60 + 0.0025 * np.arange(113), np.full(RAMP_SETTLE, 0.35),
              0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES), np.full(SETTLE, 0.55), sine]
     return np.concatenate(parts)
@@ -31,7 +34,7 @@ def schedule(sine_amplitude=0.16):
 
 def main_ramp():
     """Indices of the main ramp's samples in the schedule."""
-    first = 3 * SETTLE + RAMP_SETTLE + 81 + 31 + 113
+    first = 3 * SETTLE + RAMP_SETTLE + LOW_SAMPLES + 31 + 113
     return slice(first, first + RAMP_SAMPLES)
 
 
@@ -90,6 +93,16 @@ def test_ideal_converter(tmp_path):
     assert result["vrail_ripple_mv"] == pytest.approx(4.0, abs=0.1)
     assert result["vrail_v"] == pytest.approx(1.47, abs=1e-4)
     assert result["vrail_ramp_span_mv"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_wide_transfer_keeps_its_endpoints(tmp_path):
+    wide = 0.278 + 0.017 * np.arange(1, 32)
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, levels=wide)
+    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    # A 17 mV LSB puts T_1 at 0.295 V, inside the low slow ramp
+    assert result["t1_v"] == pytest.approx(0.295, abs=0.0013)
+    assert result["t31_v"] == pytest.approx(0.805, abs=0.0013)
+    assert result["ramp_error_lsb"] <= 0.1
 
 
 def test_power_needs_a_full_scale_sine(tmp_path):
