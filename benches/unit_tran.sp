@@ -1,6 +1,6 @@
-* unit_tran: decision time of unit 16 against overdrive
+* unit_tran: decision times of units 1, 16 and 31 against overdrive
 * ---------------------------------------------------------------------------
-* unit_tran.sp  Comparator decision time at 2.5 and 10 mV overdrive
+* unit_tran.sp  Comparator decision times of units 1, 16 and 31
 * ---------------------------------------------------------------------------
 
 .include ../spice/tiq_array.spice
@@ -53,7 +53,7 @@ cl31  t31  0  2f
 
 .control
 set num_threads=1
-save vh t16
+save t1 t16 t31
 
 * ---- Rail trimmed onto T_16 = 0.55 V ----------------------------------------
 dc vsrc 0.35 0.75 0.0002
@@ -81,6 +81,30 @@ let level = t16_trim - 0.0025
 set down_025 = "$&level"
 let level = t16_trim - 0.01
 set down_1 = "$&level"
+set level_16 = "$&t16_trim"
+
+* ---- T_1 and T_31 on the same rail ------------------------------------------
+reset
+dc vsrc 0.20 0.90 0.0002
+meas dc t1_trim when v(t1)=half rise=1
+meas dc t31_trim when v(t31)=half rise=1
+set level_1 = "$&t1_trim"
+set level_31 = "$&t31_trim"
+echo "t1_v = $level_1"
+echo "t31_v = $level_31"
+
+* Full scale starts at the lower of 0.39 V and T_1 - 20 mV, and at the higher
+* of 0.71 V and T_31 + 20 mV
+let level = t1_trim - 0.02
+if level > 0.39
+  let level = 0.39
+end
+set bottom = "$&level"
+let level = t31_trim + 0.02
+if level < 0.71
+  let level = 0.71
+end
+set top = "$&level"
 
 * ---- Steps from 20 mV on the far side ---------------------------------------
 * Each step starts from its own operating point, so no case inherits the tail
@@ -133,6 +157,91 @@ echo "decision_down_1_ns = $d_down_1"
 echo "decision_ns_025 = $&decision_ns_025"
 echo "decision_ns_1 = $&decision_ns_1"
 echo "decision_ns = $&decision_ns"
+
+* ---- Steps from full scale --------------------------------------------------
+* Unit 1 takes over 100 ns at 0.25 LSB at tt and about 500 ns at ss_cold.
+* Each step runs 400 ns with internal steps of at most 50 ps, and a unit that
+* has not decided by then is run again over 4 us with 1 ns steps. A crossing
+* that is still not found leaves the crossing at 0, and the run then stops
+* with an error rather than print a time.
+set span = 400n
+set long_span = 4u
+foreach unit 1 16 31
+  if $unit = 1
+    set label = u01
+    set threshold = $level_1
+  end
+  if $unit = 16
+    set label = u16
+    set threshold = $level_16
+  end
+  if $unit = 31
+    set label = u31
+    set threshold = $level_31
+  end
+  foreach overdrive 025 05 1
+    if $overdrive = 025
+      set margin = 0.0025
+    end
+    if $overdrive = 05
+      set margin = 0.005
+    end
+    if $overdrive = 1
+      set margin = 0.01
+    end
+
+    let target = $threshold + $margin
+    set target = "$&target"
+    alterparam v_from = $bottom
+    alterparam v_to = $target
+    reset
+    tran 20p $span 0 50p
+    let crossing = 0
+    meas tran crossing when v(t$unit)=half rise=1
+    let delay = 1e9*(crossing - 2.05e-9)
+    if delay <= 0
+      reset
+      tran 1n $long_span 0 1n
+      let crossing = 0
+      meas tran crossing when v(t$unit)=half rise=1
+      let delay = 1e9*(crossing - 2.05e-9)
+    end
+    if delay <= 0
+      echo "error: unit $unit does not rise within $long_span at $overdrive LSB"
+      quit 1
+    end
+    echo "decision_{$label}_up_{$overdrive}_ns = $&delay"
+    set rise_time = "$&delay"
+
+    let target = $threshold - $margin
+    set target = "$&target"
+    alterparam v_from = $top
+    alterparam v_to = $target
+    reset
+    tran 20p $span 0 50p
+    let crossing = 0
+    meas tran crossing when v(t$unit)=half fall=1
+    let delay = 1e9*(crossing - 2.05e-9)
+    if delay <= 0
+      reset
+      tran 1n $long_span 0 1n
+      let crossing = 0
+      meas tran crossing when v(t$unit)=half fall=1
+      let delay = 1e9*(crossing - 2.05e-9)
+    end
+    if delay <= 0
+      echo "error: unit $unit does not fall within $long_span at $overdrive LSB"
+      quit 1
+    end
+    echo "decision_{$label}_down_{$overdrive}_ns = $&delay"
+
+    let slowest = $rise_time
+    if delay > slowest
+      let slowest = delay
+    end
+    echo "decision_{$label}_{$overdrive}_ns = $&slowest"
+  end
+end
 .endc
 
 .end
