@@ -78,6 +78,23 @@ alter @vbit5[pwl] = [ 0 $high 1 $high ]
 op
 let vrail_63 = v(vrail)
 echo "vrail_63 = $&vrail_63"
+
+* ---- Operating points at codes 16 and 48, vh = 0.35 V ---------------------
+* Each step settles to the op at its new code, solved with the same sources.
+alter vh dc = 0.35
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 0
+alter vbit3 dc = 0
+alter @vbit4[pwl] = [ 0 $high 1 $high ]
+alter @vbit5[pwl] = [ 0 0 1 0 ]
+op
+let level = v(vrail)
+set vrail_op_16 = $&level
+alter @vbit5[pwl] = [ 0 $high 1 $high ]
+op
+let level = v(vrail)
+set vrail_op_48 = $&level
 reset
 
 * ---- Steps 32 to 16 and 32 to 48 at vh = 0.35 V ---------------------------
@@ -87,14 +104,19 @@ let t_down = 100n
 let t_back = 700n
 let t_up = 1300n
 let t_end = 1900n
+let level_low = 1.2
+let level_high = 1.7
+let vrail_op_16 = $vrail_op_16
+let vrail_op_48 = $vrail_op_48
 
 * Final level is the mean of the last 20 ns of each hold.
 meas tran final_down avg v(vrail) from=680n to=700n
 meas tran final_up avg v(vrail) from=1880n to=1900n
 
-* The settling time is the last instant outside the band, less the step time.
-let outside_down = (abs(v(vrail) - final_down) gt band) * (time gt t_down) * (time lt t_back)
-let outside_up = (abs(v(vrail) - final_up) gt band) * (time gt t_up) * (time lt t_end)
+* The settling time is the last instant more than 1 mV from the new code's op,
+* less the step time. A final level outside 1.2 to 1.7 V reads the whole hold.
+let outside_down = (abs(v(vrail) - vrail_op_16) gt band) * (time gt t_down) * (time lt t_back)
+let outside_up = (abs(v(vrail) - vrail_op_48) gt band) * (time gt t_up) * (time lt t_end)
 let settle_down_ns = (vecmax(outside_down*time) - t_down)*1e9
 let settle_up_ns = (vecmax(outside_up*time) - t_up)*1e9
 if settle_down_ns < 0
@@ -103,6 +125,13 @@ end
 if settle_up_ns < 0
   let settle_up_ns = 0
 end
+if (final_down < level_low) | (final_down > level_high)
+  let settle_down_ns = (t_back - t_down)*1e9
+end
+if (final_up < level_low) | (final_up > level_high)
+  let settle_up_ns = (t_end - t_up)*1e9
+end
+
 * Each step is judged against the ideal 0.55 V over the fraction at its codes.
 let step_down_mv = (final_down - v(vrail)[0])*1e3
 let step_up_mv = (final_up - v(vrail)[0])*1e3
@@ -111,6 +140,14 @@ let ideal_down_mv = (0.55/(0.3416 + 47*0.0658/63) - ideal_32)*1e3
 let ideal_up_mv = (0.55/(0.3416 + 15*0.0658/63) - ideal_32)*1e3
 let step_down_error_mv = abs(step_down_mv - ideal_down_mv)
 let step_up_error_mv = abs(step_up_mv - ideal_up_mv)
+let final_offset_down_mv = (final_down - vrail_op_16)*1e3
+let final_offset_up_mv = (final_up - vrail_op_48)*1e3
+echo "vrail_op_16 = $&vrail_op_16"
+echo "vrail_op_48 = $&vrail_op_48"
+echo "final_down = $&final_down"
+echo "final_up = $&final_up"
+echo "final_offset_down_mv = $&final_offset_down_mv"
+echo "final_offset_up_mv = $&final_offset_up_mv"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_up_ns = $&settle_up_ns"
 echo "step_down_mv = $&step_down_mv"
