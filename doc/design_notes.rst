@@ -272,7 +272,7 @@ and 12 fF on q_16, which also reaches the search). The adc_tran runs of section 
 -------------
 
 The figures below come from the schematic with the present array as load, from ``signoff sim`` at tt, ss_cold and
-ff_hot with ``--samples 0`` unless a sample count is named. Attempts 1 to 3 were run on netlists that are not
+ff_hot with ``--samples 0`` unless a sample count is named. Attempts 1 to 4 were run on netlists that are not
 committed, and their sizes are given in full.
 
 1. The string ends were 0.35 um wide segments, with more mismatch per ohm than the taps and their own ratio of
@@ -320,6 +320,52 @@ committed, and their sizes are given in full.
    devices (350 uA, 35 times the bleed diode) so that the wider device keeps its gm at light load, and the OTA's
    mirror 28/0.3 um in place of 14/0.3 um for a lower floor at ss_cold, code 63.
 
+7. regulator_startup and regulator_trim timed their settling against the mean of their own last 50 or 20 ns, so
+   a rail that never started would have read as settled at once. Each now solves an operating point at the full
+   supply and the new code, and counts the last instant more than 4 mV (start-up, code 32) or 1 mV (trim) from
+   it. A final rail outside 1.2 to 1.7 V counts the whole run after the ramp, or the whole hold, as unsettled, so
+   the row fails even where the operating point finds the same wrong state. At the three corners each transient
+   ends within 0.01 mV of its operating point, and with the 28 um mirror the start-up and trim figures did not
+   move. The level and step errors are still taken against 0.55 V over the fraction.
+
+8. Attempt 4, on the sigma row, a large pair and a wide short mirror. Pair pfet_01v8_lvt 120/2.5 um a side in
+   four fingers of 30/2.5, mirror nfet_01v8 400/0.2 um a side in twenty fingers of 20/0.2, all else as
+   committed. The kit's matching constants are 10.89 mV um per lvt PMOS and 3.356 mV um per NMOS, the latter
+   raised about 18 % at L = 0.3 um. They give the committed pair 5.2 mV of offset (one sigma, between the two
+   devices) and the mirror 1.9 mV, and the mirror's weak inversion refers its share to the input at
+   gm_mirror/gm_pair = 4.1 (tt, code 32), or 7.9 mV. The 9.4 mV at the input becomes 25 mV on the rail, near
+   the 21.7 mV measured. Attempt 4 predicted 4.5 mV and gave 4.12 mV over 30 samples at tt, with an OTA gain of
+   12.6, 14.4 and 11.7 at tt, ss_cold and ff_hot. The phase margin fell to 29.3, 30.0 and 22.3 degrees and trim
+   settling to 267 / 337, 258 / 329 and 271 / 339 ns, so three locked rows were lost. The other figures, at tt,
+   ss_cold and ff_hot, were a rail error of 43.9, 75.5 and 80.2 mV, load regulation of 37.3, 1.0 and 106.8 mV, a
+   least DC loop gain of 7.7, 17.0 and 3.9 dB, a gate margin of 252, 185 and 108 mV, start-up in 337, 387 and
+   333 ns and step errors down / up of 0.65 / 1.04, 3.26 / 3.93 and 2.52 / 1.85 mV. Cause: the pair's gate
+   capacitance, about 1 pF a side, loads fb, which the tap reaches through six series switches of the tree. In a
+   scratch copy of regulator_ac at tt, code 32, vh = 0.39 V, 0.8 pF from fb to the pair's common node took the
+   committed loop from 45.9 to 32.0 degrees, and a pair of 14/2.5 um (four times the committed area) cost 8 to
+   10 degrees at tt, ss_cold and ff_hot. Tree NMOS four times wider won back 4.4 of the 8.4 degrees that this
+   pair cost at tt, code 0, so the string's own resistance to the tap accounts for the rest.
+
+9. Attempt 2's cost in trim settling and start-up came from its lag network, but the network is what kept that
+   loop stable. Its pair and mirror alone, with the 80 uA tail, gave phase margins of -34 to -39 degrees and a
+   DC loop gain of 39 to 60 dB in the same scratch copy of regulator_ac (tt at codes 0 and 63, vh = 0.39 V,
+   ss_cold and ff_hot at code 0, vh = 0.55 V).
+
+10. Attempt 5, on the sigma row, a wider mirror with the committed pair. Mirror nfet_01v8 84/0.3 um a side in three
+    fingers of 28/0.3, all else as committed. Its offset falls to 1.1 mV and refers to the input at
+    gm_mirror/gm_pair = 4.4, so the prediction was 19 mV on the rail. It gave 16.3 mV over 30 samples at tt and
+    kept every locked row, with the least phase margin at 48.0, 51.3 and 46.6 degrees against 49.4, 53.1 and 48.0
+    with the 28 um mirror. The OTA gain is 13.3, 15.6 and 11.3, and the least DC loop gain falls by 0.8 to 1.1 dB.
+    The wider mirror sits 40 to 50 mV lower, which moves the OTA's systematic offset. The rail error falls at tt
+    and ss_cold (57.8 to 52.8 and 82.0 to 80.7 mV) and rises at ff_hot, where the gate sits above the mirror, from
+    49.2 to 65.5 mV. The mirror is committed, and the table below gives its figures. A mirror of 112/0.3 um left
+    only 45.8 degrees at ff_hot, code 0, in the scratch copy of regulator_ac, and a pair of 10/1.25 um with the
+    28 um mirror 45.6 degrees.
+
+11. The first scratch decks for these sizings included the candidate OTA after the bench's cell file, which
+    already holds the regulator. ngspice keeps a subcircuit's first definition and only warns about the second,
+    so every candidate read as the committed OTA. The scratch decks now include the extracted array alone.
+
 The table below gives the committed regulator's figures, with the resized array as load, from ``signoff sim``
 of regulator_dc, regulator_ac, regulator_startup and regulator_trim at each corner with ``--samples 0``. Sigma is
 over 30 mismatch samples at tt (``signoff sim signoff/tiq_adc.toml regulator_dc --corner tt``).
@@ -327,28 +373,30 @@ over 30 mismatch samples at tt (``signoff sim signoff/tiq_adc.toml regulator_dc 
 =========================================  =====  =============  =============  ============
 Figure                                     Limit  tt             ss_cold        ff_hot
 =========================================  =====  =============  =============  ============
-Error at code 0, vh 0.35 / 0.75 V (mV)     4      -20.4 / -21.7  -64.4 / -64.4  45.4 / 6.3
-Error at code 32, vh 0.35 / 0.75 V (mV)    4      -23.1 / -31.5  -71.0 / -71.0  47.9 / -11.6
-Error at code 63, vh 0.35 / 0.75 V (mV)    4      -27.7 / -57.8  -81.2 / -82.0  47.3 / -49.2
-Load regulation, worst code (mV)           1      30.1           0.86           96.5
-Sigma of vrail at code 32 (mV)             3      21.7
-OTA gain                                          14.4           17.0           12.0
-DC loop gain, least (dB)                   52     9.7            18.4           5.8
-Phase margin, least (deg)                  45     49.4           53.1           48.0
-Gate margin (mV)                           100    195            109            123
-Start-up time (ns)                         1000   194            287            141
-Start-up level error (mV)                  4      32.7           71.9           10.0
-Trim settling down / up (ns)               200    95 / 90        161 / 163      100 / 123
-Trim step error down / up (mV)             4      1.4 / 1.8      3.5 / 4.2      1.2 / 0.8
-Regulator supply, code 32, vh 0.35 V (uA)         521            530            554
+Error at code 0, vh 0.35 / 0.75 V (mV)     4      -12.6 / -14.2  -62.9 / -62.9  61.8 / 18.6
+Error at code 32, vh 0.35 / 0.75 V (mV)    4      -14.6 / -24.5  -69.4 / -69.5  65.5 / 0.1
+Error at code 63, vh 0.35 / 0.75 V (mV)    4      -19.0 / -52.8  -79.8 / -80.7  64.7 / -40.5
+Load regulation, worst code (mV)           1      33.8           0.94           105.2
+Sigma of vrail at code 32 (mV)             3      16.3
+OTA gain                                          13.3           15.6           11.3
+DC loop gain, least (dB)                   52     8.6            17.6           4.7
+Phase margin, least (deg)                  45     48.0           51.3           46.6
+Gate margin (mV)                           100    210            125            130
+Start-up time (ns)                         1000   200            287            152
+Start-up level error (mV)                  4      25.2           70.4           24.5
+Trim settling down / up (ns)               200    120 / 131      163 / 162      103 / 140
+Trim step error down / up (mV)             4      1.1 / 1.5      3.5 / 4.2      1.9 / 1.3
+Regulator supply, code 32, vh 0.35 V (uA)         521            530            555
 =========================================  =====  =============  =============  ============
 
 The rail error, load regulation, sigma, DC loop gain, start-up level and upward trim step rows are missed. The
-three attempts show that, with the five-transistor OTA and this array as load, the DC gain that the error, load
-regulation and loop gain rows need cannot be had together with the phase margin, the trim settling time and the
-gate margin. A lag network at the OTA output (attempt 2) meets the error and sigma rows at tt but not at the
+first three attempts show that, with the five-transistor OTA and this array as load, the DC gain that the error,
+load regulation and loop gain rows need cannot be had together with the phase margin, the trim settling time and
+the gate margin. A lag network at the OTA output (attempt 2) meets the error and sigma rows at tt but not at the
 corners, and costs trim settling and start-up time. Meeting every row needs a change of topology, for example a
-second gain stage or a gate buffer with its own compensation.
+second gain stage or a gate buffer with its own compensation. The sigma row also needs a pair of some hundreds of
+square microns, and attempts 4 and 5 show that the string and the tap tree cannot drive one at fb with the
+committed phase margin. A buffered fb would have to come first.
 
 2.4 Comparator array
 --------------------

@@ -15,13 +15,15 @@ xbleedd  nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2  l=2 ad=0.58  as=0.58  
 * ---------------------------------------------------------------------------
 * Five-transistor OTA
 * ---------------------------------------------------------------------------
-* fb is the non-inverting input, so a rising tap raises the pass gate.
+* fb is the non-inverting input, so a rising tap raises the pass gate. Keep
+* the pair small. Its gate capacitance loads fb behind the string and the six
+* tree switches, and a larger pair costs phase margin.
 .subckt regulator_ota vref fb gate ibias vdd vss
-xtail    common ibias vdd vdd sky130_fd_pr__pfet_01v8     w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 80 uA, gm1 puts the gate pole well above the unity-gain frequency
-xinp     mirror fb common vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt keeps the tail in headroom at ss_cold
-xinn     gate vref common vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xinp, its source-gate drop sets the ceiling at ff_hot
-xload    mirror mirror vss vss sky130_fd_pr__nfet_01v8    w=28 l=0.3  ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short L holds the gain near 15, wide for a low floor at ss_cold, code 63
-xout     gate mirror vss vss sky130_fd_pr__nfet_01v8      w=28 l=0.3  ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to xload
+xtail    common ibias vdd vdd sky130_fd_pr__pfet_01v8     w=32 l=1         ad=9.28  as=9.28  pd=64.58 ps=64.58 $ eight times the bias diode, for the OTA ceiling at ff_hot
+xinp     mirror fb common vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1.25      ad=2.03  as=2.03  pd=14.58 ps=14.58 $ lvt keeps the tail in headroom at ss_cold, small for a fast fb
+xinn     gate vref common vdd sky130_fd_pr__pfet_01v8_lvt w=7  l=1.25      ad=2.03  as=2.03  pd=14.58 ps=14.58 $ matched to xinp, its source-gate drop sets the ceiling at ff_hot
+xload    mirror mirror vss vss sky130_fd_pr__nfet_01v8    w=84 l=0.3  nf=3 ad=16.24 as=16.24 pd=29.16 ps=29.16 $ three 28/0.3 fingers, short L holds the gain near 13, width for matching and a low floor
+xout     gate mirror vss vss sky130_fd_pr__nfet_01v8      w=84 l=0.3  nf=3 ad=16.24 as=16.24 pd=29.16 ps=29.16 $ matched to xload
 .ends regulator_ota
 
 * ---------------------------------------------------------------------------
