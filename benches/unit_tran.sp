@@ -112,7 +112,7 @@ set top = "$&level"
 alterparam v_from = $below
 alterparam v_to = $up_025
 reset
-tran 5p 200n
+tran 5p 60n
 meas tran cross_up_025 when v(t16)=half rise=1
 let delay = 1e9*(cross_up_025 - 2.05e-9)
 set d_up_025 = "$&delay"
@@ -120,7 +120,7 @@ set d_up_025 = "$&delay"
 alterparam v_from = $below
 alterparam v_to = $up_1
 reset
-tran 5p 200n
+tran 5p 60n
 meas tran cross_up_1 when v(t16)=half rise=1
 let delay = 1e9*(cross_up_1 - 2.05e-9)
 set d_up_1 = "$&delay"
@@ -128,7 +128,7 @@ set d_up_1 = "$&delay"
 alterparam v_from = $above
 alterparam v_to = $down_025
 reset
-tran 5p 200n
+tran 5p 60n
 meas tran cross_down_025 when v(t16)=half fall=1
 let delay = 1e9*(cross_down_025 - 2.05e-9)
 set d_down_025 = "$&delay"
@@ -136,7 +136,7 @@ set d_down_025 = "$&delay"
 alterparam v_from = $above
 alterparam v_to = $down_1
 reset
-tran 5p 200n
+tran 5p 60n
 meas tran cross_down_1 when v(t16)=half fall=1
 let delay = 1e9*(cross_down_1 - 2.05e-9)
 set d_down_1 = "$&delay"
@@ -159,12 +159,12 @@ echo "decision_ns_1 = $&decision_ns_1"
 echo "decision_ns = $&decision_ns"
 
 * ---- Steps from full scale --------------------------------------------------
-* Unit 1 takes over 100 ns at 0.25 LSB at tt and about 500 ns at ss_cold.
-* Each step runs 400 ns with internal steps of at most 50 ps, and a unit that
+* Unit 1 takes over 100 ns at 0.25 LSB at tt and about 600 ns at ss_cold.
+* Each step runs 100 ns with internal steps of at most 50 ps, and a unit that
 * has not decided by then is run again over 4 us with 1 ns steps. A crossing
 * that is still not found leaves the crossing at 0, and the run then stops
 * with an error rather than print a time.
-set span = 400n
+set span = 100n
 set long_span = 4u
 foreach unit 1 16 31
   if $unit = 1

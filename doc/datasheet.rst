@@ -64,8 +64,10 @@ trim[5:0]   output     logic              Trim code in use
 ----------------------
 
 rst_n must be held low while vdd rises and for at least 1 us after it is in range. The regulator starts at trim
-code 32 during that time, and its rail settles in 141 to 287 ns (regulator_startup, section 4). While rst_n is low,
-tiq_cal holds trim at 32, cal high and cal_done and cal_err low.
+code 32 during that time, and its rail settles to within 4 mV of its operating point at the full supply in 152 to
+287 ns (regulator_startup, section 4). That operating point lies 25 to 70 mV from 0.55 V over the code's fraction,
+the regulator's static error (startup_level). While rst_n is low, tiq_cal holds trim at 32, cal high and cal_done
+and cal_err low.
 
 3.2 Calibration
 ---------------
@@ -174,82 +176,130 @@ runs every row again.
      - extracted
      - sim
      - met
-   * - dnl, DNL at the found code (array_dc)
+   * - dnl, DNL at the decoder's output at the found code (array_dc)
      - 0.9 LSB
      - 0.15
-     - 0.49
+     - 0.52
      - 0.47
      - extracted
-     - plots
+     - sim
      - met
-   * - missing_codes at the found code (array_dc)
+   * - missing_codes at the decoder's output at the found code (array_dc)
      - 0
      - 0
      - 0
      - 0
      - extracted
-     - plots
+     - sim
      - met
    * - mismatch_yield, samples free of missing codes (array_dc)
      - 25 of 30
      -
-     - 0 of 30
+     - 4 of 30
      -
      - extracted
      - 30 samples
      - missed
+   * - dnl_mismatch, DNL at the output over 30 samples (array_dc)
+     - recorded
+     -
+     - 1.28 to 3.90
+     -
+     - extracted
+     - 30 samples
+     -
+   * - units_out_of_order, transitions out of unit order (array_dc)
+     - recorded
+     - 0
+     - 0
+     - 0
+     - extracted
+     - sim
+     -
+   * - units_out_of_order_mismatch, over 30 samples (array_dc)
+     - recorded
+     -
+     - 3 to 7
+     -
+     - extracted
+     - 30 samples
+     -
+   * - narrowest_code, narrowest output code, LSB (array_dc)
+     - recorded
+     - 0.90
+     - 0.58
+     - 0.53
+     - extracted
+     - sim
+     -
+   * - narrowest_code_mismatch, over 30 samples, LSB (array_dc)
+     - recorded
+     -
+     - 0 to 0.14
+     -
+     - extracted
+     - 30 samples
+     -
+   * - sweep_resolution, threshold ramp's sample spacing, mV (array_dc)
+     - recorded
+     - 0.2
+     - 0.2
+     - 0.2
+     - extracted
+     - sim
+     -
    * - inl, INL at the found code, stretch (array_dc)
      - 0.5 LSB
      - 0.12
-     - 2.29
-     - 3.56
+     - 2.27
+     - 3.59
      - extracted
-     - plots
+     - sim
      - missed at ss_cold, ff_hot
    * - offset_before, midscale offset at code 32 (array_dc)
      - recorded
-     - -0.94
-     - -4.08
-     - -0.32
+     - -0.72
+     - -4.03
+     - -0.001
      - extracted
-     - plots
+     - sim
      -
    * - offset_after, midscale offset at the found code (array_dc)
      - recorded
-     - -0.02
-     - -0.13
-     - -0.06
+     - -0.04
+     - -0.07
+     - -0.001
      - extracted
-     - plots
+     - sim
      -
    * - gain_error_before, at code 32 (array_dc)
      - recorded
-     - -1.58
-     - -11.68
-     - 17.98
+     - -1.42
+     - -11.69
+     - 18.52
      - extracted
-     - plots
+     - sim
      -
    * - gain_error_after, at the found code (array_dc)
      - recorded
-     - -0.70
-     - -10.32
-     - 18.48
+     - -0.78
+     - -10.29
+     - 18.52
      - extracted
-     - plots
+     - sim
      -
    * - found_code, trim code found on transistors (array_dc)
      - 2 to 61
-     - 40
+     - 38
      - 56
-     - 35
+     - 32
      - extracted
-     - plots
+     - sim
      - met
    * - found_code_mismatch, over 30 samples (array_dc)
      - recorded
      -
-     - 48 to 63
+     - 49 to 63
      -
      - extracted
      - 30 samples
@@ -264,25 +314,25 @@ runs every row again.
      -
    * - endpoint_lsb, endpoint LSB at the found code, mV (array_dc)
      - recorded
-     - 9.77
-     - 6.56
-     - 16.16
+     - 9.74
+     - 6.57
+     - 16.17
      - extracted
-     - plots
+     - sim
      -
    * - sndr, near-Nyquist SNDR, dB (model)
      - 27 dB
-     - 30.05
-     - 20.59
-     - 17.96
+     - 30.03
+     - 20.55
+     - 17.89
      - model
      - plots
      - missed at ss_cold, ff_hot
    * - model_transitions, model against transistors (model)
      - 0.25 LSB at tt
-     - 0.051
-     - 0.350
      - 0.071
+     - 0.330
+     - 0.073
      - model
      - plots
      - met
@@ -294,6 +344,78 @@ runs every row again.
      - extracted
      - sim
      - missed at ss_cold
+   * - decision_unit1_025, unit 1 after a full-scale step, 0.25 LSB, ns (unit_tran)
+     - recorded
+     - 116
+     - 592
+     - 33
+     - extracted
+     - sim
+     -
+   * - decision_unit1_05, unit 1 after a full-scale step, 0.5 LSB, ns (unit_tran)
+     - recorded
+     - 82
+     - 407
+     - 24
+     - extracted
+     - sim
+     -
+   * - decision_unit1_1, unit 1 after a full-scale step, 1 LSB, ns (unit_tran)
+     - recorded
+     - 56
+     - 266
+     - 17
+     - extracted
+     - sim
+     -
+   * - decision_unit16_025, unit 16 after a full-scale step, 0.25 LSB, ns (unit_tran)
+     - recorded
+     - 3.38
+     - 13.3
+     - 1.64
+     - extracted
+     - sim
+     -
+   * - decision_unit16_05, unit 16 after a full-scale step, 0.5 LSB, ns (unit_tran)
+     - recorded
+     - 2.62
+     - 10.0
+     - 1.32
+     - extracted
+     - sim
+     -
+   * - decision_unit16_1, unit 16 after a full-scale step, 1 LSB, ns (unit_tran)
+     - recorded
+     - 1.91
+     - 7.11
+     - 1.03
+     - extracted
+     - sim
+     -
+   * - decision_unit31_025, unit 31 after a full-scale step, 0.25 LSB, ns (unit_tran)
+     - recorded
+     - 2.82
+     - 17.7
+     - 1.19
+     - extracted
+     - sim
+     -
+   * - decision_unit31_05, unit 31 after a full-scale step, 0.5 LSB, ns (unit_tran)
+     - recorded
+     - 2.27
+     - 13.6
+     - 0.99
+     - extracted
+     - sim
+     -
+   * - decision_unit31_1, unit 31 after a full-scale step, 1 LSB, ns (unit_tran)
+     - recorded
+     - 1.79
+     - 10.0
+     - 0.81
+     - extracted
+     - sim
+     -
    * - track_tau, at vin = 0.71 V, ns (th_tran)
      - 0.8 ns
      - 0.30
@@ -304,63 +426,63 @@ runs every row again.
      - met
    * - regulator_stability, least phase margin, degrees (regulator_ac)
      - 45
-     - 49.4
-     - 53.1
      - 48.0
+     - 51.3
+     - 46.6
      - extracted
      - sim
      - met
    * - loop_gain, least DC loop gain, dB (regulator_ac)
      - 52 dB
-     - 9.7
-     - 18.4
-     - 5.8
+     - 8.6
+     - 17.6
+     - 4.7
      - extracted
      - sim
      - missed
    * - gate_margin, mV (regulator_ac)
      - 100 mV
-     - 195
-     - 109
-     - 123
+     - 210
+     - 125
+     - 130
      - extracted
      - sim
      - met
-   * - regulator_startup, settling time, ns (regulator_startup)
+   * - regulator_startup, settling to 4 mV of the operating point, ns (regulator_startup)
      - 1000 ns
-     - 194
+     - 200
      - 287
-     - 141
+     - 152
      - extracted
      - sim
      - met
    * - startup_level, rail error after start-up, mV (regulator_startup)
      - 4 mV
-     - 32.7
-     - 71.9
-     - 10.0
+     - 25.2
+     - 70.4
+     - 24.5
      - extracted
      - sim
      - missed
    * - regulator_error, worst of codes 0, 32, 63, mV (regulator_dc)
      - 4 mV
-     - 57.8
-     - 82.0
-     - 49.2
+     - 52.8
+     - 80.7
+     - 65.5
      - extracted
      - sim
      - missed
    * - load_regulation, worst code, mV (regulator_dc)
      - 1 mV
-     - 30.1
-     - 0.86
-     - 96.5
+     - 33.8
+     - 0.94
+     - 105.2
      - extracted
      - sim
      - missed at tt, ff_hot
    * - regulator_sigma, vrail at code 32, mV (regulator_dc)
      - 3 mV at tt
-     - 21.7
+     - 16.3
      -
      -
      - extracted
@@ -368,33 +490,33 @@ runs every row again.
      - missed
    * - trim_settle_down, code 32 to 16, ns (regulator_trim)
      - 200 ns
-     - 95
-     - 161
-     - 100
+     - 120
+     - 163
+     - 103
      - extracted
      - sim
      - met
    * - trim_settle_up, code 32 to 48, ns (regulator_trim)
      - 200 ns
-     - 90
-     - 163
-     - 123
+     - 131
+     - 162
+     - 140
      - extracted
      - sim
      - met
    * - trim_step_down, step error, mV (regulator_trim)
      - 4 mV
-     - 1.4
+     - 1.1
      - 3.5
-     - 1.2
+     - 1.9
      - extracted
      - sim
      - met
    * - trim_step_up, step error, mV (regulator_trim)
      - 4 mV
-     - 1.78
-     - 4.18
-     - 0.83
+     - 1.50
+     - 4.17
+     - 1.28
      - extracted
      - sim
      - missed at ss_cold
@@ -447,8 +569,11 @@ runs every row again.
      - sim
      - met
 
-The figures marked "sim" for adc_tran, unit_tran, th_tran and the regulator benches were taken before the model was
-added, and the circuits have not changed since. logic_sim and logic_flow run once, not at a process corner, so
+The regulator's mirror was widened to three fingers after the figures of adc_tran and th_tran were taken, and the
+low slow ramp of adc_tran now starts at 0.26 V, so those rows still give the runs with the 28 um mirror. Of the
+present circuits, adc_tran at 125 MS/s gave a ramp error of 0.65 LSB at tt and 3.56 LSB at ff_hot, with trim codes
+38 and 31, and its other runs did not finish within 80 minutes beside the other benches (design notes, section
+2.2). The unit_tran, regulator, array_dc and model figures come from the present circuits. logic_sim and logic_flow run once, not at a process corner, so
 their figures stand in the tt column. The logic_path figures are those of the last ``signoff run`` in CI, which
 met the row at every corner.
 
@@ -464,33 +589,33 @@ noise figures are estimates from ``.noise`` and say so in the bench's output. Th
 =============================================  ========  ========  ========
 Figure                                         tt        ss_cold   ff_hot
 =============================================  ========  ========  ========
-SNDR, -1 dBFS of the endpoint range (dB)       30.05     20.59     17.96
-SNDR, 0.39 to 0.71 V (dB)                      30.07     16.67     18.75
-Sine peak to peak (mV)                         278.1     190.7     459.4
-Largest transition error (LSB)                 0.051     0.350     0.071
-Trim code found by the model                   39        56        34
-Trim code found on transistors                 40        56        35
+SNDR, -1 dBFS of the endpoint range (dB)       30.03     20.55     17.89
+SNDR, 0.39 to 0.71 V (dB)                      30.42     16.69     18.68
+Sine peak to peak (mV)                         278.7     190.9     459.6
+Largest transition error (LSB)                 0.071     0.330     0.073
+Trim code found by the model                   38        56        31
+Trim code found on transistors                 38        56        32
 Calibration clocks in the model                149       149       149
-vrail at the reference, transistors (V)        1.4696    1.4964    1.4922
-S_16, threshold against rail                   0.295     0.394     0.223
+vrail at the reference, transistors (V)        1.4691    1.4977    1.4952
+S_16, threshold against rail                   0.294     0.394     0.225
 Track time constant at 0.39 V (ns)             0.175     0.169     0.215
-Track time constant at 0.71 V (ns)             0.304     0.347     0.307
-Rail time constant after a load step (ns)      5.35      6.25      4.85
-Decision of unit 16 at 2.5 mV (ns)             2.59      11.30     1.22
+Track time constant at 0.71 V (ns)             0.304     0.347     0.308
+Rail time constant after a load step (ns)      6.05      7.85      5.15
+Decision of unit 16 at 2.5 mV (ns)             2.59      11.19     1.22
 Held noise, estimate (uV rms)                  54.9      48.5      64.7
-Unit input noise, estimate (uV rms)            64.3      39.4      103.8
+Unit input noise, estimate (uV rms)            64.3      39.3      103.7
 =============================================  ========  ========  ========
 
-The model's trim code differs from the transistors' by one at tt and ff_hot. At the transistors' found code,
-T_16 lies 0.25 and 0.61 mV below the reference (array_dc), while one trim code moves it by about 1 mV, so the
-last bit of the search turns on a fraction of a millivolt at these corners. The model counts 149 clocks from the
+The model's trim code matches the transistors' at tt and ss_cold and differs by one at ff_hot. At the
+transistors' found code there, T_16 lies 0.01 mV below the reference (array_dc), while one trim code moves it by
+about 1 mV, so the last bit of the search turns on a fraction of a millivolt. The model counts 149 clocks from the
 release to cal_done, where the whole-converter run reads 148 from the edges of rst_n and cal_done. Neither figure
 is a row.
 
-The SNDR at ss_cold and ff_hot is set mostly by the array's INL at the found code. Quantising the same sine with
-the model's static transitions alone gives 22.0 and 18.2 dB, and at ss_cold the model's dynamic terms, among them
-a decision time of 11.3 ns at 2.5 mV, cost the remaining 1.4 dB. The transition error at ss_cold, which no row
-judges, comes from units 1 to 5 (design notes, section 3.1).
+The SNDR at ss_cold and ff_hot is set mostly by the array's INL at the found code. With the regulator's earlier
+28 um mirror, quantising the same sine with the model's static transitions alone gave 22.0 and 18.2 dB, and at
+ss_cold the model's dynamic terms, among them a decision time of about 11 ns at 2.5 mV, cost the remaining 1.4 dB.
+The transition error at ss_cold, which no row judges, comes from units 1 to 5 (design notes, section 3.1).
 
 4.4 Calibration logic
 ---------------------
@@ -509,10 +634,11 @@ are run outside CI by ``make crossings``. The search pins at a trim end at sf_co
 loses a code at fs_cold, and the regulator's static error, dropout at trim code 63 and 125 C and a least phase
 margin of 42.6 degrees at ss_cold_rc_low are open there.
 
-The mismatch rows use 30 fixed-seed samples. At ss_cold no sample of the array is free of missing codes (3 to 8
-missing codes a sample), and the search ends at codes 48 to 63, at 63 in 3 samples. At tt the rail's sigma at code
-32 is 21.7 mV. The short first stages of the array and the OTA's input pair set these figures (design notes,
-sections 2.3 and 2.4).
+The mismatch rows use 30 fixed-seed samples, and missing codes are counted on the codes that the decoder outputs.
+At ss_cold 4 samples of the array are free of missing codes (0 to 5 missing codes a sample), against none when
+the transitions are counted in unit order, and the search ends at codes 49 to 63, at 63 in 3 samples, which count
+as not free. At tt the rail's sigma at code 32 is 16.3 mV. The short first stages of the array and the OTA's input
+pair set these figures (design notes, sections 2.3 to 2.5).
 
 6. Power
 ========
@@ -525,13 +651,13 @@ string.
 Figure                                     tt       ss_cold  ff_hot
 =========================================  =======  =======  =======
 Total power at 100 MS/s (mW)               1.74     1.35     2.81
-Regulator supply current, code 32 (uA)     521      530      554
+Regulator supply current, code 32 (uA)     521      530      555
 =========================================  =======  =======  =======
 
 7. Plots
 ========
 
-The plots below are made by ``make plots``, which runs array_dc at the three corners, adc_tran at tt and the model
+The committed plots were made with the regulator's earlier 28 um mirror. The plots below are made by ``make plots``, which runs array_dc at the three corners, adc_tran at tt and the model
 bench at the three corners with ``signoff sim --samples 0`` into ``build/plots/``, and then ``tools/plots.py``.
 Each plot names the run that made it in its caption. For the plots committed here, the 125 MS/s run of
 adc_tran, which no plot reads, was stopped before it ended, and the model runs and ``tools/plots.py`` were then
@@ -564,16 +690,18 @@ Item                        Figures and cause
 ==========================  ===============================================================================
 ramp                        1.97 LSB at ss_cold and 3.51 LSB at ff_hot. The low units decide too slowly at
                             ss_cold, and the INL at the found code is 3.56 LSB at ff_hot.
-sndr                        20.6 dB at ss_cold and 18.0 dB at ff_hot on the model, for the ramp row's cause.
-mismatch_yield              0 of 30 samples free of missing codes at ss_cold. The short first stages match
-                            poorly, and about 12 to 16 times their width would be needed.
-decision_time               10.9 ns at ss_cold for unit 16 at 0.25 LSB overdrive.
-regulator_error             49 to 82 mV. The OTA's gain of 12 to 17 leaves this static error.
-load_regulation             30.1 mV at tt and 96.5 mV at ff_hot, for the same cause.
-regulator_sigma             21.7 mV at tt, set by the OTA's pair and mirror.
-loop_gain                   5.8 to 18.4 dB least DC loop gain, against 52 dB.
-startup_level               10 to 72 mV, the regulator's static error.
-trim_step_up                4.18 mV at ss_cold, not analysed.
+sndr                        20.5 dB at ss_cold and 17.9 dB at ff_hot on the model, for the ramp row's cause.
+mismatch_yield              4 of 30 samples free of missing codes at the decoder's output at ss_cold. The
+                            short first stages match poorly, and about 12 to 16 times their width would be
+                            needed.
+decision_time               10.9 ns at ss_cold for unit 16 at 0.25 LSB overdrive. After a full-scale step
+                            unit 1 takes 592 ns there (unit_tran).
+regulator_error             53 to 81 mV. The OTA's gain of 11 to 16 leaves this static error.
+load_regulation             33.8 mV at tt and 105.2 mV at ff_hot, for the same cause.
+regulator_sigma             16.3 mV at tt, set by the OTA's pair, which the tap tree cannot drive when larger.
+loop_gain                   4.7 to 17.6 dB least DC loop gain, against 52 dB.
+startup_level               25 to 70 mV, the regulator's static error.
+trim_step_up                4.17 mV at ss_cold, where the rail sits 4.7 % low and the step shrinks with it.
 switch_tenth_width          The planted slow sampling switch lowers the model's SNDR at tt from 30.05 to
                             26.39 dB, but the sndr row already fails at ss_cold and ff_hot, so the fault
                             cannot be caught until that row is met.

@@ -265,6 +265,45 @@ from the schematic with the kit's cells at transistor level, in the CI run with 
    property of the array that no row of the specification judges, and it comes from the same low first-stage
    currents as the late T_1 (section 2.4).
 
+9. A straight transfer at ff_hot with an endpoint LSB of 17 mV puts T_1 at 0.295 V, below the low slow ramp of
+   adc_tran, which started at 0.30 V, and the ramp row would then have no endpoint. The low ramp now starts at
+   0.26 V at the same 2.5 mV a sample (96 samples up to 0.50 V), and a measurement test with that transfer reads
+   T_1 within the 1.25 mV resolution.
+
+10. unit_tran timed unit 16 alone, after a step from 20 mV on the far side of its transition, while the converter
+    sees full-scale steps and its slowest units are the low ones. It now also times units 1, 16 and 31 after a
+    step from the far end of the span (the lower of 0.39 V and T_1 - 20 mV, or the higher of 0.71 V and
+    T_31 + 20 mV) to 0.25, 0.5 and 1 LSB past the unit's own transition at the trimmed rail, in both directions,
+    with an LSB of 10 mV. The first version ran each step over 120 ns, and unit 1 at tt needed 116 ns to fall
+    at 0.25 LSB. Over 400 ns unit 1 at ss_cold still did not rise at 0.25 LSB, and the run stopped with an
+    error. A scratch run over 4 us gave 517 ns. Each step now runs 100 ns with internal steps of at most 50 ps,
+    and a unit that has not decided by then is run again over 4 us with 1 ns steps. signoff voids a run in which
+    a measure finds nothing, so the bench lists ``crossing`` under ``may_fail``, and the deck itself stops with
+    an error when the second run finds no crossing either. The first version also took more than 30 min at ss_cold beside other runs, most of it in
+    the four steps of the decision_time row, which ran 200 ns at 5 ps although unit 16 decides within 14 ns.
+    They now run 60 ns at the same step, which leaves their figures as they were. The table below gives the
+    slower direction of each case, from ``signoff sim signoff/tiq_adc.toml unit_tran --corner
+    tt,ss_cold,ff_hot --samples 0`` on the extracted array.
+
+==================================  ==================  ==================  ==================
+Case                                tt                  ss_cold             ff_hot
+==================================  ==================  ==================  ==================
+Unit 1 at 0.25 / 0.5 / 1 LSB (ns)   116 / 82 / 56       592 / 407 / 266     33 / 24 / 17
+Unit 16 at 0.25 / 0.5 / 1 LSB (ns)  3.38 / 2.62 / 1.91  13.3 / 10.0 / 7.11  1.64 / 1.32 / 1.03
+Unit 31 at 0.25 / 0.5 / 1 LSB (ns)  2.82 / 2.27 / 1.79  17.7 / 13.6 / 10.0  1.19 / 0.99 / 0.81
+==================================  ==================  ==================  ==================
+
+Unit 1 is 16 to 45 times slower than unit 16 at every corner, because its first stage runs at far less current
+(section 2.4). At ss_cold it needs 266 ns at 1 LSB, more than 26 clock periods, which fits the late T_1 that
+adc_tran reads there.
+
+11. In this round the whole-converter runs of adc_tran at 100 MS/s did not finish within their 80 min time-out,
+    beside five other adc_tran runs and the array_dc, unit_tran and model runs on the eight cores, where the last
+    CI run had taken 36 to 41 min for each. The 125 MS/s runs at tt and ff_hot finished just inside it. The cause
+    is not the circuit change of this round: array_dc at tt took 2.0 min of CPU time with both the three-finger
+    and the 28 um mirror on an idle machine, against 48 s for the same run in the round before, so the machine
+    ran about 2.5 times slower. The time-out of adc_tran is now 110 min, and the run time stays an open item.
+
 The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
 and 12 fF on q_16, which also reaches the search). The adc_tran runs of section 2.4 include them.
 
@@ -473,6 +512,40 @@ from 1.4 mV (committed) to 4.6 and 6.4 mV at twice and four times, and the searc
 table with that much area must therefore be made again by ``tools/unit_table.py``, and the regulator's pass
 device, decap and ripple budget must carry the current. That was not done, and mismatch_yield stays open with
 0 of 30.
+
+2.5 Missing codes at the decoder's output
+-----------------------------------------
+
+The 01-generator takes the majority of three neighbouring register outputs, so output code k spans from the median
+of T_(k-1), T_k and T_(k+1) to the next median, and two swapped transitions leave every output code present, one
+of them narrow. The first measurement called a code missing wherever T_(k+1) <= T_k in unit order, which counts
+the transitions rather than the codes that the converter outputs. array_dc and array_alone now read the committed
+netlists of threg, onehot, encoder and outreg with the functions of the kit's cells (``tiq/decoder.py``), evaluate
+them on every thermometer state that the threshold ramp passes through, and take each output code's width from
+the input span over which it is output. The ramp is sampled every 0.2 mV (10 mV/us), and a code narrower than
+that counts as missing, as does an end code that is never reached. A sample whose trim search ends at code 0 or 63
+counts as not free. The unit-order count and the narrowest output code are recorded beside these rows with no
+limit. At tt the nominal array gives the same figures as before (found code 40, DNL 0.15 LSB, INL 0.12 LSB), and
+its narrowest code is 0.90 LSB wide.
+
+1. With the planted fault copied_sizing_line, units 21 and 22 share one sizing line, and their transitions lie
+   17 nV apart at tt. Counted in unit order, missing_codes failed or passed with the sign of that remainder. At
+   the decoder's output code 21 is 17 nV wide, so it is missing and the DNL is 1.0 LSB whatever the sign. The
+   fault is now judged by the dnl row, which reads 1.0, 1.0 and 1.46 LSB at tt, ss_cold and ff_hot on the patched
+   copy, with one missing code at each corner, while the unit-order count reads 0 at tt and 1 at the other two
+   corners (``signoff sim signoff/tiq_adc.toml array_dc --corner tt,ss_cold,ff_hot --samples 0`` on a patched copy,
+   extracted array).
+
+2. Over the 30 fixed-seed samples at ss_cold, with the regulator's three-finger mirror (section 2.3), the
+   decoder's output leaves 4 samples free of missing codes (samples 6, 13, 14 and 20), where the unit-order count
+   leaves none, with 3 to 7 units out of order in every sample. The other samples lose 1 to 5 codes. In samples 8,
+   16, 22, 26 and 30 the narrowest code is 0.02 to 0.03 LSB wide (0.13 to 0.20 mV), under the ramp's resolution,
+   and it counts as missing, while sample 14 keeps a code of 0.032 LSB (0.21 mV). The search ends at codes 49 to
+   63, at 63 in samples 17, 18 and 25, which count as not free whatever their codes. The DNL at the decoder's
+   output is 1.28 to 3.90 LSB. With the 28 um mirror the same samples gave 3 free at the output (samples 6, 13
+   and 20), found codes 48 to 63 and the same three pinned samples. The figures come from ``signoff sim
+   signoff/tiq_adc.toml array_dc --corner ss_cold`` on the extracted array. The mismatch_yield row needs 25 of
+   30, and the array's area that it needs is taken up with the array's three-corner sizing (section 2.4).
 
 3. Model and calibration logic
 ==============================

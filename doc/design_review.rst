@@ -171,8 +171,9 @@ a row says otherwise, and the cases still open stand in ``signoff/pending``.
      - Serious
      - Open. Three attempts at a higher gain within the five-transistor OTA lost the phase margin, the trim
        settling time or the gate margin (design notes, section 2.3). The array was resized so that the search
-       lands clear of both ends in spite of the error (R3). With the resized array and the wider pass device
-       the worst error is 57.8, 82.0 and 49.2 mV at tt, ss_cold and ff_hot (regulator_dc).
+       lands clear of both ends in spite of the error (R3). With the resized array, the wider pass device and
+       the three-finger mirror the worst error is 52.8, 80.7 and 65.5 mV at tt, ss_cold and ff_hot
+       (regulator_dc).
      - regulator_error, load_regulation and loop_gain rows of regulator_dc and regulator_ac at every corner,
        all pending.
    * - R2
@@ -180,9 +181,9 @@ a row says otherwise, and the cases still open stand in ``signoff/pending``.
        samples at tt.
      - Serious
      - Partly fixed. The string, ends included, is one repeated res_high_po unit. The OTA's pair is unchanged,
-       since the larger one of attempt 2 cost trim settling and start-up time. With the mirror widened to
-       28/0.3 um, sigma is 21.7 mV. Over the 30 samples at ss_cold the search ends at codes 48 to 63, and at
-       code 63 in 3 of them (array_dc).
+       because a larger pair loads the tap behind the tree switches and costs phase margin (R14). With the
+       mirror at three fingers of 28/0.3 um, sigma is 16.3 mV. Over the 30 samples at ss_cold the search ends at
+       codes 49 to 63, and at code 63 in 3 of them (array_dc).
      - regulator_sigma (30 samples at tt, pending), and found_code_mismatch and search_pinned over the 30 samples
        of mismatch_yield at ss_cold.
    * - R3
@@ -215,3 +216,151 @@ a row says otherwise, and the cases still open stand in ``signoff/pending``.
        full-scale sine, the ramp's rail span is printed apart, every deck sets one thread, every stimulus has a
        source impedance and edges, and the top cell carries the wire estimates.
      - tests/test_adc_tran.py, power and vrail_ripple_mv of adc_tran, and the benches themselves.
+
+6. Review at the corners
+========================
+
+The converter at the corners was read block by block, benches and measurements against the rows, and the cases
+below were worked on the committed netlists: array_dc at ss_cold over 30 fixed-seed samples (extracted array),
+the output codes of every sample through the netlists of the 01-generator and the encoder, seven-unit sizing grids
+at three corners, and single runs of the start-up bench and the planted faults. The table gives each case with its
+status. Cases marked as planned are taken up by the array's three-corner sizing, the regulator's open rows or the
+run-time work, in that order, and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R7
+     - Missing codes were counted in unit order, not at the decoder's output. The 01-generator's majority of three
+       makes output code k span from the median of T_(k-1), T_k and T_(k+1) to the next median, so a swapped pair
+       read as a missing code and a DNL of 1.10 LSB while the converter outputs every code, one of them narrow.
+     - Serious
+     - Fixed. array_dc and array_alone evaluate the committed netlists of threg, onehot, encoder and outreg as a
+       Boolean function on the thermometer states of the ramp, and judge missing codes and DNL on the output
+       codes (design notes, section 2.5). A code narrower than the ramp's 0.2 mV sample spacing counts as
+       missing, and a sample whose search ends at code 0 or 63 is not free. The unit-order count and the narrowest
+       code are recorded beside them.
+     - missing_codes, dnl and mismatch_yield (array_dc), array_missing_codes (tiq_array), the recorded rows
+       units_out_of_order, narrowest_code and dnl_mismatch, and the known-answer cases of the measurement and
+       decoder tests.
+   * - R8
+     - The sizing table lies off the linearity valley. Unit 16's corner rails (1.509 V at ss_cold, 1.473 V at
+       ff_hot) lie where no unit can follow it, and the INL at the found code is 2.29 and 3.56 LSB.
+     - Serious
+     - Planned with the array's three-corner sizing law, with floors on area and current and lengths clear of the
+       kit's bin edges.
+     - inl (stretch), ramp and sndr at every corner, pending.
+   * - R9
+     - The low units are slow at ss_cold, and no bench timed them. adc_tran reads T_1 43 mV late at ss_cold, while
+       unit_tran timed unit 16 alone after a 20 mV pre-step.
+     - Serious
+     - Partly fixed. unit_tran times units 1, 16 and 31 after full-scale pre-steps at 0.25, 0.5 and 1 LSB in both
+       directions (design notes, section 2.2). The current floor that the sizing law takes from these times is
+       planned with the array's sizing.
+     - The recorded decision rows of unit_tran at every corner, and the ramp row at ss_cold (pending).
+   * - R10
+     - The model's comparator timing comes from unit 16 after small steps, while the near-Nyquist sine is a train
+       of full-scale steps.
+     - Serious
+     - Planned with the regulator's open rows. The model takes its delay tables from units 1, 16 and 31, and its
+       codes are compared with the transistors' on the near-Nyquist samples.
+     - sndr at every corner (pending) and a recorded model-against-transistor figure, planned.
+   * - R11
+     - The start-up bench passed a rail that never starts. With the OTA's inputs swapped the rail stayed at 0 V and
+       settle_ns read 0, and regulator_trim had the same clamp.
+     - Serious
+     - Fixed. Both benches time their settling against an operating point solved at the full supply, and a final
+       rail outside 1.2 to 1.7 V reads the whole run as unsettled.
+     - regulator_startup, trim_settle_down and trim_settle_up, and the planted fault ota_inputs_swapped, which
+       reads a settling time of 1300 ns at tt, ss_cold and ff_hot against 1000 ns (regulator_startup on a
+       patched copy).
+   * - R12
+     - The planted fault copied_sizing_line puts T_21 and T_22 17 nV apart at tt, so whether missing_codes failed
+       depended on the sign of a remainder.
+     - Serious
+     - Fixed. The fault now fails dnl, which reads 1.0 LSB at tt and ss_cold and 1.46 LSB at ff_hot on the
+       patched copy, with one missing code at each corner (array_dc, extracted).
+     - The faults check of ``signoff run``.
+   * - R13
+     - The regulator's loop-gain budget is out of reach for this topology and load. The bound of architecture
+       section 8 gives about 23 dB with the committed devices, against 5.8 to 18.4 dB recorded.
+     - Serious
+     - Planned with the regulator's open rows. regulator_error, load_regulation, loop_gain and startup_level stand
+       out of reach with their attempts, and the rail's share of the converter's error is judged through array_dc
+       against unit_dc and the ripple of adc_tran.
+     - Those four rows, pending.
+   * - R14
+     - Two pending reasons were false. trim_step_up was given no cause, and regulator_sigma blamed the larger pair
+       of attempt 2 for a cost that belonged to its lag network.
+     - Serious
+     - Fixed. Both reasons give the cause with figures. A pair of 120/2.5 um with a mirror of 400/0.2 um gave
+       4.12 mV over 30 samples at tt but lost the phase margin and trim settling rows, and a mirror of three
+       28/0.3 um fingers with the committed pair gave 16.3 mV with every met row kept, and is committed (design
+       notes, section 2.3).
+     - ``signoff/pending``, and regulator_sigma over 30 samples at tt.
+   * - R15
+     - Smaller faults. regulator_dc and regulator_ac judge vh at 0.35 and 0.75 V only, though the array current
+       peaks inside the span. regulator_ac extrapolates a margin where the loop gain stays below 0 dB. The model's
+       transitions at ss_cold differ from array_dc's by up to 3.5 mV at units 1 to 5, and array_dc's ramp with
+       device bypass was never checked against a DC sweep. th_tran's kickback and pedestal are printed but
+       recorded nowhere. The datasheet gave the start-up settling to the rail's own level.
+     - Minor
+     - The start-up settling is now stated against the operating point (datasheet, section 4.2). The rest is
+       planned with the regulator's open rows.
+     - regulator_startup. The other cases have no covering row yet.
+
+7. Review of the revision
+=========================
+
+The revised plan and its next steps were read once more from the recorded figures. The five cases below were
+found, and the plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - A start-up check against 0.55 V over the fraction fails the healthy regulator, whose static error after
+       start-up (32.7, 71.9 and 10.0 mV) is out of reach, so a 4 mV window on it would turn a met locked row red.
+     - Serious
+     - Fixed. settle_ns is timed to 4 mV of an operating point solved at the full supply, with a level window of
+       1.2 to 1.7 V that does not depend on the netlist. The level against 0.55 V over the fraction stays a
+       printed figure on its own row.
+     - regulator_startup at every corner (met), and startup_level (pending).
+   * - V2
+     - The speed levers move the fitted transitions. One finger against four moved T_3 by 16 mV in the first
+       drawn array, and a booster trip moved by 0.3 V moves T_k by about 4.5 mV.
+     - Serious
+     - Planned with the array's sizing. The fingers, drains and booster are settled first, and each unit is then
+       fitted as drawn.
+     - array_dc and unit_dc at every corner on the extracted array.
+   * - V3
+     - Halving adc_tran still leaves about 150 CPU-min for adc_tran and logic_tran alone.
+     - Serious
+     - Planned with the run-time work. The bound is a two-core machine finishing inside CI's 120 min from the
+       printed per-run CPU times, and adc_tran keeps its logic at transistor level at every corner and clock.
+     - ci_wall_time (pending).
+   * - V4
+     - A pinned search has no calibrated code. mismatch_yield counted a sample whose search ended at 0 or 63, and
+       the regulator's corner error and its sigma of 21.7 mV already pinned 3 of 30 samples.
+     - Serious
+     - Fixed in the measurement: such a sample counts as not free. The regulator's sigma is taken up in design
+       notes, section 2.3, and the array's corner rails leave room for three sigma of it in the sizing.
+     - mismatch_yield and search_pinned over the 30 samples at ss_cold.
+   * - V5
+     - A straight transfer at ff_hot with an endpoint LSB of 17 mV puts T_1 at 0.295 V, below adc_tran's low slow
+       ramp, which started at 0.30 V.
+     - Serious
+     - Fixed. The low slow ramp starts at 0.26 V at the same 2.5 mV a sample.
+     - The ramp rows of adc_tran, and the measurement test of a 17 mV transfer.
