@@ -110,11 +110,11 @@ ff_hot     ff       1.89     125     low
 Every row of the specification and of the project's own configuration is listed below with its limit and its
 figure at each corner. The run column names the command that made the figure. "sim" is ``signoff sim
 signoff/tiq_adc.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` on the present circuits, "plots" is the same
-command as run by ``make plots`` (section 7), and "30 samples" is the row's fixed-seed mismatch run within
-``signoff run``. The sources are the extracted array with schematic blocks (extracted), the real-number model with
-its parameters from the same netlists (model), or the calibration logic in Icarus or the stock OpenROAD flow.
-Rows marked as stretch gate nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make test``
-runs every row again.
+command as run by ``make plots`` (section 7), "30 samples" is the row's fixed-seed mismatch run within ``signoff
+run``, and "CI" is the ``signoff run`` of ``.ci/run`` on a clean clone of the present circuits. The sources are the
+extracted array with schematic blocks (extracted), the real-number model with its parameters from the same
+netlists (model), or the calibration logic in Icarus or the stock OpenROAD flow. Rows marked as stretch gate
+nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make test`` runs every row again.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ runs every row again.
      -
      -
      - extracted
-     - sim
+     - CI
      - met
    * - ramp, ramp error of 64 samples at 100 MS/s (adc_tran)
      - 1 LSB
@@ -142,23 +142,23 @@ runs every row again.
      - 1.97
      - 3.51
      - extracted
-     - sim
+     - CI
      - missed at ss_cold, ff_hot
    * - ramp_125, ramp error at 125 MS/s, stretch (adc_tran)
      - 1 LSB
      - 0.65
      - 2.57
-     - 3.51
+     - 3.56
      - extracted
-     - sim
+     - CI
      - missed at ss_cold, ff_hot
    * - cal_midscale, midscale error after calibration (adc_tran)
      - 0.5 LSB
      - 0.05
      - 0.05
-     - 0.15
+     - 0.05
      - extracted
-     - sim
+     - CI
      - met
    * - cal_clocks, clocks from reset release to cal_done (adc_tran)
      - 160
@@ -166,7 +166,7 @@ runs every row again.
      - 148
      - 148
      - extracted
-     - sim
+     - CI
      - met
    * - power, total power at 100 MS/s (adc_tran)
      - 6 mW at tt
@@ -174,7 +174,7 @@ runs every row again.
      - 1.35
      - 2.81
      - extracted
-     - sim
+     - CI
      - met
    * - dnl, DNL at the decoder's output at the found code (array_dc)
      - 0.9 LSB
@@ -569,13 +569,10 @@ runs every row again.
      - sim
      - met
 
-The regulator's mirror was widened to three fingers after the figures of adc_tran and th_tran were taken, and the
-low slow ramp of adc_tran now starts at 0.26 V, so those rows still give the runs with the 28 um mirror. Of the
-present circuits, adc_tran at 125 MS/s gave a ramp error of 0.65 LSB at tt and 3.56 LSB at ff_hot, with trim codes
-38 and 31, and its other runs did not finish within 80 minutes beside the other benches (design notes, section
-2.2). The unit_tran, regulator, array_dc and model figures come from the present circuits. logic_sim and logic_flow run once, not at a process corner, so
-their figures stand in the tt column. The logic_path figures are those of the last ``signoff run`` in CI, which
-met the row at every corner.
+The th_tran figures were taken with the regulator's earlier 28 um mirror, and the other figures come from the
+present circuits. The adc_tran runs took 55 to 77 min each in that CI run (design notes, section 2.2). logic_sim
+and logic_flow run once, not at a process corner, so their figures stand in the tt column. The logic_path figures
+are those of the last ``signoff run`` in CI, which met the row at every corner.
 
 4.3 Model
 ---------
@@ -689,7 +686,7 @@ that list, and ``signoff run`` ends with SIGNOFF OPEN while it holds a row that 
 Item                        Figures and cause
 ==========================  ===============================================================================
 ramp                        1.97 LSB at ss_cold and 3.51 LSB at ff_hot. The low units decide too slowly at
-                            ss_cold, and the INL at the found code is 3.56 LSB at ff_hot.
+                            ss_cold, and the INL at the found code is 3.59 LSB at ff_hot.
 sndr                        20.5 dB at ss_cold and 17.9 dB at ff_hot on the model, for the ramp row's cause.
 mismatch_yield              4 of 30 samples free of missing codes at the decoder's output at ss_cold. The
                             short first stages match poorly, and about 12 to 16 times their width would be

@@ -279,9 +279,9 @@ from the schematic with the kit's cells at transistor level, in the CI run with 
     error. A scratch run over 4 us gave 517 ns. Each step now runs 100 ns with internal steps of at most 50 ps,
     and a unit that has not decided by then is run again over 4 us with 1 ns steps. signoff voids a run in which
     a measure finds nothing, so the bench lists ``crossing`` under ``may_fail``, and the deck itself stops with
-    an error when the second run finds no crossing either. The first version also took more than 30 min at ss_cold beside other runs, most of it in
-    the four steps of the decision_time row, which ran 200 ns at 5 ps although unit 16 decides within 14 ns.
-    They now run 60 ns at the same step, which leaves their figures as they were. The table below gives the
+    an error when the second run finds no crossing either. The first version also ran past its 30 min time-out at ss_cold beside other runs. The four
+    steps of the decision_time row ran 200 ns at 5 ps although unit 16 decides within 14 ns, so they now run
+    60 ns at the same step, which left their figures as they were (2.58, 10.94 and 1.22 ns in CI). The table below gives the
     slower direction of each case, from ``signoff sim signoff/tiq_adc.toml unit_tran --corner
     tt,ss_cold,ff_hot --samples 0`` on the extracted array.
 
@@ -302,7 +302,8 @@ adc_tran reads there.
     CI run had taken 36 to 41 min for each. The 125 MS/s runs at tt and ff_hot finished just inside it. The cause
     is not the circuit change of this round: array_dc at tt took 2.0 min of CPU time with both the three-finger
     and the 28 um mirror on an idle machine, against 48 s for the same run in the round before, so the machine
-    ran about 2.5 times slower. The time-out of adc_tran is now 110 min, and the run time stays an open item.
+    ran about 2.5 times slower. The time-out of adc_tran is now 110 min. In the CI run on a clean clone that followed, each adc_tran run
+    finished in 55 to 77 min and the whole of ``.ci/run`` took 6536 s, so the run time stays an open item.
 
 The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
 and 12 fF on q_16, which also reaches the search). The adc_tran runs of section 2.4 include them.

@@ -25,18 +25,18 @@ signoff/tiq_adc.toml` of the named bench at each corner with `--samples 0`, and 
 fixed-seed samples. The model rows come from the real-number model (model/tiq_adc_model.sv), built at each corner
 from block runs at that corner, and the logic rows from Icarus and the stock OpenROAD flow, which run once.
 `signoff run signoff/tiq_adc.toml`, the last step of `make test`, runs the same benches. A blank
-value means that the bench measured nothing there, and `signoff/pending` gives the reason. The adc_tran rows were
-taken with the regulator's earlier 28 um mirror (datasheet, section 4.2).
+value means that the bench measured nothing there, and `signoff/pending` gives the reason. The adc_tran rows come
+from the `signoff run` of `.ci/run` on a clean clone of the present circuits (datasheet, section 4.2).
 
 | Figure (bench)                                    | Limit      | tt      | ss_cold | ff_hot  | Status                 |
 |---------------------------------------------------|------------|---------|---------|---------|------------------------|
 | Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.41    | 1.97    | 3.51    | missed at ss_cold and ff_hot |
-| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.65    | 2.57    | 3.51    | missed at ss_cold and ff_hot |
-| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.05    | 0.05    | 0.15    | met                    |
+| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.65    | 2.57    | 3.56    | missed at ss_cold and ff_hot |
+| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.05    | 0.05    | 0.05    | met                    |
 | Calibration clocks (adc_tran)                     | 160        | 148     | 148     | 148     | met                    |
-| Trim code found (adc_tran)                        |            | 40      | 56      | 34      | no cal_err             |
+| Trim code found (adc_tran)                        |            | 38      | 56      | 31      | no cal_err             |
 | Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.74    | 1.35    | 2.81    | met                    |
-| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 12.8 mV | 3.0 mV  | 42.5 mV | over the plan's budget at tt and ff_hot |
+| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 12.6 mV | 3.0 mV  | 40.4 mV | over the plan's budget at tt and ff_hot |
 | DNL at the found code (array_dc)                  | 0.9 LSB    | 0.15    | 0.52    | 0.47    | met                    |
 | Missing codes at the found code (array_dc)        | 0          | 0       | 0       | 0       | met                    |
 | INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.12    | 2.27    | 3.59    | missed at ss_cold and ff_hot |
