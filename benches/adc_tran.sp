@@ -35,14 +35,19 @@
 .param high_start = 0.60     high_count = 112
 .param ramp_start = 0.35     ramp_step  = {0.4/63}
 .param settle     = 4        ramp_settle = 10
+* The sine gives the power and the rail ripple, which the specification
+* holds at 100 MS/s, so at any other clock rate the run ends after the main
+* ramp's last sample has been read.
 .param sine_count = 32       sine_cycles = 15
+.param sine_run   = {fclk_mhz < 100.5 ? 1 : 0}
 .param n_low      = {settle}
 .param n_mid      = {n_low + low_count + 1 + settle}
 .param n_high     = {n_mid + mid_count + 1 + settle}
 .param n_ramp     = {n_high + high_count + 1 + ramp_settle}
 .param n_last     = {n_ramp + 63}
 .param n_sine     = {n_last + 1 + settle}
-.param tstop      = {tsample + (n_sine + sine_count + 2.5)*period}
+.param n_end      = {sine_run > 0.5 ? n_sine + sine_count : n_last + 1}
+.param tstop      = {tsample + (n_end + 2.5)*period}
 
 * ---------------------------------------------------------------------------
 * Bench sources, each through its own source impedance
@@ -97,7 +102,9 @@ cload6 cal_err 0 10f
 .save v(vin_source) v(clk) v(rst_n) v(cal_done) v(cal_err) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) vsupply#branch v(xdut.vrail)
 .option klu bypass=1
-.tran 1n {tstop}
+* The largest step is 5 ns rather than the print step, which cuts the power-up
+* and keeps the codes (design notes, section 2.2).
+.tran 1n {tstop} 0 5n
 
 * The analysis runs once, from the control block, and quit stops batch mode
 * from running the .tran line a second time.

@@ -74,7 +74,11 @@ set gate_margin = 10
 set loop_gain = 1000
 
 * ---- Output range of the OTA -----------------------------------------------
-* The edges are where the OTA's gain falls to half its peak.
+* The edges are where the OTA's gain falls to half its peak. The copy does
+* not see vh, so vh sits below every transition during the sweep: at 0.55 V a
+* unit sat at its own switching point, where its booster's gain failed plain
+* Newton at most of the 401 points, and gmin stepping took up to 13 minutes.
+alter vh dc = 0.35
 dc vsweep 0.45 0.65 0.0005
 let gain = abs(deriv(v(gate_copy)))
 let peak = vecmax(gain)

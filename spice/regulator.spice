@@ -97,20 +97,23 @@ xu6      a6 a7 vss regulator_unit
 xu7      a7 a8 vss regulator_unit
 .ends regulator_string8
 
-* Eight and 64 units in series, for the ends
+* Runs of 8 and 64 units in series, for the ends, each lumped into one unit
+* with the multiplier m = 1/N, which scales the unit's head and body alike, so
+* the run is exactly N units at every corner and temperature and every tap
+* keeps its fraction. mult = N gives the run the mismatch of N independent
+* units (the kit divides its draw by sqrt(mult)). Two shorted units of m = N/2
+* put the run's capacitance to substrate back, half at each end, where the
+* drawn string spreads it along the run.
 .subckt regulator_run8 a b vss
-xs       a n1 n2 n3 n4 n5 n6 n7 b vss regulator_string8
+xrun     a b vss sky130_fd_pr__res_high_po w=10 l=1 mult=8 m=0.125   $ 8 units of 75 ohm in one
+xcap_a   a a vss sky130_fd_pr__res_high_po w=10 l=1 m=4              $ shorted, the substrate capacitance of 4 units
+xcap_b   b b vss sky130_fd_pr__res_high_po w=10 l=1 m=4              $ as xcap_a, at the other end
 .ends regulator_run8
 
 .subckt regulator_run64 a b vss
-xr0      a  n1 vss regulator_run8
-xr1      n1 n2 vss regulator_run8
-xr2      n2 n3 vss regulator_run8
-xr3      n3 n4 vss regulator_run8
-xr4      n4 n5 vss regulator_run8
-xr5      n5 n6 vss regulator_run8
-xr6      n6 n7 vss regulator_run8
-xr7      n7 b  vss regulator_run8
+xrun     a b vss sky130_fd_pr__res_high_po w=10 l=1 mult=64 m=0.015625 $ 64 units of 75 ohm in one
+xcap_a   a a vss sky130_fd_pr__res_high_po w=10 l=1 m=32               $ shorted, the substrate capacitance of 32 units
+xcap_b   b b vss sky130_fd_pr__res_high_po w=10 l=1 m=32               $ as xcap_a, at the other end
 .ends regulator_run64
 
 * ---------------------------------------------------------------------------

@@ -146,3 +146,24 @@ def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasureError):
         adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS)
     assert adc_tran.main(tmp_path) == 1
+
+
+def test_run_without_the_sine(tmp_path):
+    # At a clock rate other than 100 MS/s the bench ends after the main ramp
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, cut=SETTLE + SINE_SAMPLES + 2)
+    waves = adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS)
+    result = adc_tran.figures(waves, sine=False)
+    assert result["ramp_error_lsb"] <= 0.125
+    assert result["cal_clocks"] == 148
+    assert "power_mw" not in result and "vrail_ripple_mv" not in result
+    with pytest.raises(MeasureError):
+        adc_tran.figures(waves)
+
+
+@pytest.mark.parametrize("rate, expected", [("100", True), ("125", False)])
+def test_sine_follows_the_clock_rate(monkeypatch, rate, expected):
+    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", rate)
+    assert adc_tran.sine_expected() is expected
+    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "fast")
+    with pytest.raises(MeasureError):
+        adc_tran.sine_expected()

@@ -98,3 +98,23 @@ def test_needs_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert array_dc.main() == 1
     assert "error:" in capsys.readouterr().out
+
+
+def test_sample_reads_the_found_ramp_alone(tmp_path):
+    after = IDEAL + 0.002
+    write_sweep(tmp_path / "sweep_found.dat", after, 1.49)
+    result = array_dc.figures(tmp_path, HALF, "found_code = 37\n", sample=True)
+    assert result["found_code"] == 37 and result["no_missing"] == 1
+    assert result["offset_after_lsb"] == pytest.approx(0.2, abs=0.03)
+    assert not {"s16", "offset_before_lsb", "gain_error_before_lsb", "t16_code32_v"} & set(result)
+    with pytest.raises(MeasureError):
+        array_dc.figures(tmp_path, HALF, "found_code = 37\n")
+    (tmp_path / "sweep_found.dat").unlink()
+    with pytest.raises(MeasureError):
+        array_dc.figures(tmp_path, HALF, "found_code = 37\n", sample=True)
+
+
+def test_sample_deck_leaves_out_the_reset_ramp_and_slopes():
+    assert "sweep_32.dat" in array_dc.DECK and "slope_upper.dat" in array_dc.DECK
+    assert "sweep_found.dat" in array_dc.SAMPLE_DECK
+    assert "sweep_32.dat" not in array_dc.SAMPLE_DECK and "slope_upper.dat" not in array_dc.SAMPLE_DECK

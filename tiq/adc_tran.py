@@ -124,7 +124,15 @@ def slow_transitions(inputs, codes):
     return found, outer[0][0]
 
 
-def figures(waves):
+def sine_expected():
+    """The bench runs its near-Nyquist sine only at 100 MS/s (benches/adc_tran.sp)."""
+    try:
+        return float(os.environ.get("SIGNOFF_FCLK_MHZ", "100")) < 100.5
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_FCLK_MHZ is {os.environ['SIGNOFF_FCLK_MHZ']!r}, not a number") from None
+
+
+def figures(waves, sine=True):
     edges, inputs, codes, period = samples(waves)
     found, slow_first = slow_transitions(inputs, codes)
     ramp = [run for run in runs(inputs, RAMP_STEP, 0.05) if run[1] - run[0] >= RAMP_SAMPLES - 1]
@@ -144,6 +152,11 @@ def figures(waves):
                                   for bit in range(6)))
     result["cal_err"] = int(np.interp(end, waves["time"], waves["cal_err"]) > 0.5 * waves["vdd"][-1])
     result["period_ns"] = period * 1e9
+    if not sine:
+        print("note: no near-Nyquist sine at this clock rate, so no power or ripple figure")
+        result["vrail_ramp_span_mv"] = float(np.ptp(waves["vrail"][(waves["time"] >= edges[first])
+                                                                  & (waves["time"] <= end)])) * 1e3
+        return result
     sine = last + 1 + SETTLE
     if sine + SINE_SAMPLES > edges.size:
         raise MeasureError(f"the run ends {sine + SINE_SAMPLES - edges.size} samples short of the sine")
@@ -176,7 +189,7 @@ def supply_figures(waves, start, stop, ramp_first, ramp_last):
 
 def main(folder):
     try:
-        result = figures(read_waveforms(Path(folder) / WAVEFORMS))
+        result = figures(read_waveforms(Path(folder) / WAVEFORMS), sine=sine_expected())
     except MeasureError as error:
         print(f"error: adc_tran post: {error}")
         return 1

@@ -82,18 +82,27 @@ set found = "$&code"
 echo "found_code = $found"
 """
 
-DECK = "* array_dc: trim search and threshold sweeps\n" + CIRCUIT + SEARCH + """\
+RESET_SWEEP = """\
 
-* Threshold ramps at the reset code and at the found code
+* Threshold ramp at the reset code
 save vh_source vrail {taps}
 alterparam trim = 32
 reset
 tran 10n {stop_full} 0 20n
 wrdata sweep_32.dat vh_source vrail {taps}
+"""
+
+FOUND_SWEEP = """\
+
+* Threshold ramp at the found code
+save vh_source vrail {taps}
 alterparam trim = $found
 reset
 tran 10n {stop_full} 0 20n
 wrdata sweep_found.dat vh_source vrail {taps}
+"""
+
+SLOPES = """\
 
 * Unit 16 against the rail, codes either side of the found one
 save vh_source vrail t16
@@ -118,10 +127,20 @@ alterparam trim = $upper
 reset
 tran 10n {stop_narrow} 0 20n
 wrdata slope_upper.dat vh_source vrail t16
+"""
+
+END = """\
 quit
 .endc
 .end
 """
+
+TITLE = "* array_dc: trim search and threshold sweeps\n"
+
+# A mismatch sample feeds only the rows taken over the samples, which read the
+# search and the ramp at the found code, so a sample runs those two alone.
+DECK = TITLE + CIRCUIT + SEARCH + RESET_SWEEP + FOUND_SWEEP + SLOPES + END
+SAMPLE_DECK = TITLE + CIRCUIT + SEARCH + FOUND_SWEEP + END
 
 
 FATAL = re.compile(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:timestep too small|simulation\(s\) aborted).*$")
@@ -188,24 +207,17 @@ def output_linearity(table, half, decode):
     return code_linearity(widths, float(sweep[0]), resolution) | {"resolution_v": resolution}
 
 
-def figures(folder, half, log, decode=None):
+def figures(folder, half, log, decode=None, sample=False):
+    """Figures of one run. A sample run has no reset-code ramp and no slope runs, and prints no figure of theirs."""
     decode = decode or converter_decoder().codes
     found = re.findall(r"(?m)^found_code = (\d+)\s*$", log)
     if len(found) != 1:
         raise MeasureError("the search printed no found code")
     code = int(found[0])
     names = ["vh_source", "vrail", *TAPS.split()]
-    before = ramp_part(read_table(folder / "sweep_32.dat", names))
     after = ramp_part(read_table(folder / "sweep_found.dat", names))
-    lower = ramp_part(read_table(folder / "slope_lower.dat", ["vh_source", "vrail", "t16"]))
-    upper = ramp_part(read_table(folder / "slope_upper.dat", ["vh_source", "vrail", "t16"]))
-
-    levels_before, levels_after = transitions(before, half), transitions(after, half)
-    plain, calibrated = output_linearity(before, half, decode), output_linearity(after, half, decode)
-    edge_lower = rising_crossing(lower["vh"], lower["t16"], half)
-    edge_upper = rising_crossing(upper["vh"], upper["t16"], half)
-    rail_lower, rail_upper = rail_at(lower, REFERENCE), rail_at(upper, REFERENCE)
-    slope = (edge_upper - edge_lower) / (rail_upper - rail_lower) if rail_upper != rail_lower else math.nan
+    levels_after = transitions(after, half)
+    calibrated = output_linearity(after, half, decode)
 
     # A search that ends at either end of the trim has no calibrated code, so
     # its sample is not free of missing codes whatever its transfer.
@@ -213,11 +225,8 @@ def figures(folder, half, log, decode=None):
     result = {
         "found_code": code,
         "search_pinned": pinned,
-        "t16_code32_v": levels_before[15],
         "t16_found_v": levels_after[15],
-        "vrail_code32_v": rail_at(before, REFERENCE),
         "vrail_found_v": rail_at(after, REFERENCE),
-        "s16": slope,
         "dnl_lsb": calibrated["dnl_lsb"],
         "inl_lsb": calibrated["inl_lsb"],
         "missing_codes": calibrated["missing_codes"],
@@ -226,12 +235,26 @@ def figures(folder, half, log, decode=None):
         "units_out_of_order": units_out_of_order(levels_after),
         "sweep_resolution_mv": calibrated["resolution_v"] * 1e3,
         "endpoint_lsb_mv": calibrated["lsb_v"] * 1e3,
-        "offset_before_lsb": plain["offset_lsb"],
         "offset_after_lsb": calibrated["offset_lsb"],
-        "gain_error_before_lsb": plain["gain_error_lsb"],
         "gain_error_after_lsb": calibrated["gain_error_lsb"],
-        "dnl_before_lsb": plain["dnl_lsb"],
     }
+    if not sample:
+        before = ramp_part(read_table(folder / "sweep_32.dat", names))
+        lower = ramp_part(read_table(folder / "slope_lower.dat", ["vh_source", "vrail", "t16"]))
+        upper = ramp_part(read_table(folder / "slope_upper.dat", ["vh_source", "vrail", "t16"]))
+        levels_before, plain = transitions(before, half), output_linearity(before, half, decode)
+        edge_lower = rising_crossing(lower["vh"], lower["t16"], half)
+        edge_upper = rising_crossing(upper["vh"], upper["t16"], half)
+        rail_lower, rail_upper = rail_at(lower, REFERENCE), rail_at(upper, REFERENCE)
+        slope = (edge_upper - edge_lower) / (rail_upper - rail_lower) if rail_upper != rail_lower else math.nan
+        result |= {
+            "t16_code32_v": levels_before[15],
+            "vrail_code32_v": rail_at(before, REFERENCE),
+            "s16": slope,
+            "offset_before_lsb": plain["offset_lsb"],
+            "gain_error_before_lsb": plain["gain_error_lsb"],
+            "dnl_before_lsb": plain["dnl_lsb"],
+        }
     for k, level in enumerate(levels_after, start=1):
         result[f"tk{k:02d}_v"] = level
     return result
@@ -245,16 +268,21 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"error: array_dc needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})")
         return 1
-    deck = DECK.format(header=header, netlist=netlist, reference=REFERENCE, trim_sources=trim_sources(),
-                       taps=TAPS, half=half, start=RAMP_START, ramp_low=RAMP[0], ramp_high=RAMP[1],
-                       ramp_span=RAMP[2], stop_full=RAMP_START + RAMP[2], stop_narrow=RAMP_START + NARROW[2],
-                       narrow_low=NARROW[0], narrow_high=NARROW[1], narrow_span=NARROW[2], slope_span=SLOPE_SPAN)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    deck = (SAMPLE_DECK if sample else DECK).format(
+        header=header, netlist=netlist, reference=REFERENCE, trim_sources=trim_sources(), taps=TAPS, half=half,
+        start=RAMP_START, ramp_low=RAMP[0], ramp_high=RAMP[1], ramp_span=RAMP[2], stop_full=RAMP_START + RAMP[2],
+        stop_narrow=RAMP_START + NARROW[2], narrow_low=NARROW[0], narrow_high=NARROW[1], narrow_span=NARROW[2],
+        slope_span=SLOPE_SPAN)
     try:
         log = run_deck(folder, "array_dc", deck)
-        result = figures(folder, half, log)
+        result = figures(folder, half, log, sample=sample)
     except MeasureError as error:
         print(f"error: array_dc: {error}")
         return 1
+    if sample:
+        print("note: a mismatch sample runs the search and the ramp at the found code only, as no row reads the reset "
+              "code's ramp or the slope runs over the samples")
     print_figures(result)
     return 0
 
