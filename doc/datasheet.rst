@@ -65,7 +65,7 @@ trim[5:0]   output     logic              Trim code in use
 
 rst_n must be held low while vdd rises and for at least 1 us after it is in range. The regulator starts at trim
 code 32 during that time, and its rail settles to within 4 mV of its operating point at the full supply in 152 to
-287 ns (regulator_startup, section 4). That operating point lies 25 to 70 mV from 0.55 V over the code's fraction,
+288 ns (regulator_startup, section 4). That operating point lies 25 to 70 mV from 0.55 V over the code's fraction,
 the regulator's static error (startup_level). While rst_n is low, tiq_cal holds trim at 32, cal high and cal_done
 and cal_err low.
 
@@ -140,7 +140,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 1 LSB
      - 0.41
      - 1.97
-     - 3.51
+     - 3.56
      - extracted
      - CI
      - missed at ss_cold, ff_hot
@@ -178,11 +178,11 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - met
    * - dnl, DNL at the decoder's output at the found code (array_dc)
      - 0.9 LSB
-     - 0.15
+     - 0.14
      - 0.52
      - 0.47
      - extracted
-     - sim
+     - CI
      - met
    * - missing_codes at the decoder's output at the found code (array_dc)
      - 0
@@ -190,12 +190,12 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 0
      - 0
      - extracted
-     - sim
+     - CI
      - met
    * - mismatch_yield, samples free of missing codes (array_dc)
      - 25 of 30
      -
-     - 4 of 30
+     - 6 of 30
      -
      - extracted
      - 30 samples
@@ -203,7 +203,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - dnl_mismatch, DNL at the output over 30 samples (array_dc)
      - recorded
      -
-     - 1.28 to 3.90
+     - 1.00 to 3.38
      -
      - extracted
      - 30 samples
@@ -214,12 +214,12 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 0
      - 0
      - extracted
-     - sim
+     - CI
      -
    * - units_out_of_order_mismatch, over 30 samples (array_dc)
      - recorded
      -
-     - 3 to 7
+     - 2 to 8
      -
      - extracted
      - 30 samples
@@ -230,12 +230,12 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 0.58
      - 0.53
      - extracted
-     - sim
+     - CI
      -
    * - narrowest_code_mismatch, over 30 samples, LSB (array_dc)
      - recorded
      -
-     - 0 to 0.14
+     - 0 to 0.09
      -
      - extracted
      - 30 samples
@@ -246,7 +246,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 0.2
      - 0.2
      - extracted
-     - sim
+     - CI
      -
    * - inl, INL at the found code, stretch (array_dc)
      - 0.5 LSB
@@ -254,7 +254,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 2.27
      - 3.59
      - extracted
-     - sim
+     - CI
      - missed at ss_cold, ff_hot
    * - offset_before, midscale offset at code 32 (array_dc)
      - recorded
@@ -262,7 +262,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - -4.03
      - -0.001
      - extracted
-     - sim
+     - CI
      -
    * - offset_after, midscale offset at the found code (array_dc)
      - recorded
@@ -270,7 +270,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - -0.07
      - -0.001
      - extracted
-     - sim
+     - CI
      -
    * - gain_error_before, at code 32 (array_dc)
      - recorded
@@ -278,7 +278,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - -11.69
      - 18.52
      - extracted
-     - sim
+     - CI
      -
    * - gain_error_after, at the found code (array_dc)
      - recorded
@@ -286,7 +286,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - -10.29
      - 18.52
      - extracted
-     - sim
+     - CI
      -
    * - found_code, trim code found on transistors (array_dc)
      - 2 to 61
@@ -294,12 +294,12 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 56
      - 32
      - extracted
-     - sim
+     - CI
      - met
    * - found_code_mismatch, over 30 samples (array_dc)
      - recorded
      -
-     - 49 to 63
+     - 47 to 63
      -
      - extracted
      - 30 samples
@@ -307,7 +307,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - search_pinned, share of samples ending at 0 or 63 (array_dc)
      - recorded
      -
-     - 3 of 30
+     - 5 of 30
      -
      - extracted
      - 30 samples
@@ -318,23 +318,23 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 6.57
      - 16.17
      - extracted
-     - sim
+     - CI
      -
    * - sndr, near-Nyquist SNDR, dB (model)
      - 27 dB
-     - 30.03
-     - 20.55
-     - 17.89
+     - 30.04
+     - 20.52
+     - 17.87
      - model
-     - plots
+     - CI
      - missed at ss_cold, ff_hot
    * - model_transitions, model against transistors (model)
      - 0.25 LSB at tt
      - 0.071
      - 0.330
-     - 0.073
+     - 0.074
      - model
-     - plots
+     - CI
      - met
    * - decision_time, unit 16 at 0.25 LSB overdrive, ns (unit_tran)
      - 3 ns
@@ -426,11 +426,11 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - met
    * - regulator_stability, least phase margin, degrees (regulator_ac)
      - 45
-     - 48.0
-     - 51.3
-     - 46.6
+     - 47.8
+     - 51.0
+     - 46.5
      - extracted
-     - sim
+     - CI
      - met
    * - loop_gain, least DC loop gain, dB (regulator_ac)
      - 52 dB
@@ -438,7 +438,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 17.6
      - 4.7
      - extracted
-     - sim
+     - CI
      - missed
    * - gate_margin, mV (regulator_ac)
      - 100 mV
@@ -446,15 +446,15 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 125
      - 130
      - extracted
-     - sim
+     - CI
      - met
    * - regulator_startup, settling to 4 mV of the operating point, ns (regulator_startup)
      - 1000 ns
-     - 200
-     - 287
+     - 201
+     - 288
      - 152
      - extracted
-     - sim
+     - CI
      - met
    * - startup_level, rail error after start-up, mV (regulator_startup)
      - 4 mV
@@ -462,7 +462,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 70.4
      - 24.5
      - extracted
-     - sim
+     - CI
      - missed
    * - regulator_error, worst of codes 0, 32, 63, mV (regulator_dc)
      - 4 mV
@@ -470,7 +470,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 80.7
      - 65.5
      - extracted
-     - sim
+     - CI
      - missed
    * - load_regulation, worst code, mV (regulator_dc)
      - 1 mV
@@ -478,11 +478,11 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 0.94
      - 105.2
      - extracted
-     - sim
+     - CI
      - missed at tt, ff_hot
    * - regulator_sigma, vrail at code 32, mV (regulator_dc)
      - 3 mV at tt
-     - 16.3
+     - 16.2
      -
      -
      - extracted
@@ -490,19 +490,19 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - missed
    * - trim_settle_down, code 32 to 16, ns (regulator_trim)
      - 200 ns
-     - 120
-     - 163
+     - 121
+     - 164
      - 103
      - extracted
-     - sim
+     - CI
      - met
    * - trim_settle_up, code 32 to 48, ns (regulator_trim)
      - 200 ns
      - 131
-     - 162
+     - 164
      - 140
      - extracted
-     - sim
+     - CI
      - met
    * - trim_step_down, step error, mV (regulator_trim)
      - 4 mV
@@ -510,7 +510,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 3.5
      - 1.9
      - extracted
-     - sim
+     - CI
      - met
    * - trim_step_up, step error, mV (regulator_trim)
      - 4 mV
@@ -518,7 +518,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 4.17
      - 1.28
      - extracted
-     - sim
+     - CI
      - missed at ss_cold
    * - logic_path, failed checks of the output path and search (logic_tran)
      - 0
@@ -570,7 +570,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - met
 
 The th_tran figures were taken with the regulator's earlier 28 um mirror, and the other figures come from the
-present circuits. The adc_tran runs took 55 to 77 min each in that CI run (design notes, section 2.2). logic_sim
+present circuits. The adc_tran runs took 49 to 62 min each in that CI run (design notes, section 2.2). logic_sim
 and logic_flow run once, not at a process corner, so their figures stand in the tt column. The logic_path figures
 are those of the last ``signoff run`` in CI, which met the row at every corner.
 
@@ -580,27 +580,29 @@ are those of the last ``signoff run`` in CI, which met the row at every corner.
 The real-number model (``model/tiq_adc_model.sv``) is built by the model bench at each corner from block runs at
 that corner, and the table below lists its figures and the main parameters it took. The sine spans -1 dBFS of the
 corner's endpoint range, 511 cycles in 1024 samples at 100 MS/s, and the span sine runs over 0.39 to 0.71 V. The
-noise figures are estimates from ``.noise`` and say so in the bench's output. The runs are those of
-``make plots`` (section 7), on the extracted array with the other blocks from their schematics.
+noise figures are estimates from ``.noise`` and say so in the bench's output. The runs are those of the
+``signoff run`` of ``.ci/run`` on a clean clone, on the extracted array with the other blocks from their
+schematics. The lumped string ends (design notes, section 2.3) moved the rail's time constant after a load step
+at ss_cold from 7.85 to 5.95 ns, and the SNDR there from 20.55 to 20.52 dB.
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss_cold   ff_hot
 =============================================  ========  ========  ========
-SNDR, -1 dBFS of the endpoint range (dB)       30.03     20.55     17.89
-SNDR, 0.39 to 0.71 V (dB)                      30.42     16.69     18.68
+SNDR, -1 dBFS of the endpoint range (dB)       30.04     20.52     17.87
+SNDR, 0.39 to 0.71 V (dB)                      30.42     16.66     18.69
 Sine peak to peak (mV)                         278.7     190.9     459.6
-Largest transition error (LSB)                 0.071     0.330     0.073
+Largest transition error (LSB)                 0.071     0.330     0.074
 Trim code found by the model                   38        56        31
 Trim code found on transistors                 38        56        32
 Calibration clocks in the model                149       149       149
-vrail at the reference, transistors (V)        1.4691    1.4977    1.4952
+vrail at the reference, transistors (V)        1.4691    1.4978    1.4951
 S_16, threshold against rail                   0.294     0.394     0.225
 Track time constant at 0.39 V (ns)             0.175     0.169     0.215
 Track time constant at 0.71 V (ns)             0.304     0.347     0.308
-Rail time constant after a load step (ns)      6.05      7.85      5.15
+Rail time constant after a load step (ns)      5.95      5.95      5.25
 Decision of unit 16 at 2.5 mV (ns)             2.59      11.19     1.22
 Held noise, estimate (uV rms)                  54.9      48.5      64.7
-Unit input noise, estimate (uV rms)            64.3      39.3      103.7
+Unit input noise, estimate (uV rms)            64.3      39.2      103.7
 =============================================  ========  ========  ========
 
 The model's trim code matches the transistors' at tt and ss_cold and differs by one at ff_hot. At the
@@ -629,12 +631,14 @@ the slow and fast Liberty corners and a 5 % derate. Its figures are given in sec
 The crossing corners (sf, fs, ff at 1.71 V and the RC extremes) are reported in "tiq_adc crossing corners". They
 are run outside CI by ``make crossings``. The search pins at a trim end at sf_cold, sf_hot and fs_hot, the array
 loses a code at fs_cold, and the regulator's static error, dropout at trim code 63 and 125 C and a least phase
-margin of 42.6 degrees at ss_cold_rc_low are open there.
+margin of 42.6 degrees at ss_cold_rc_low are open there. Those runs were made before the regulator string's ends
+were lumped (design notes, section 2.3) and have not been made again since.
 
 The mismatch rows use 30 fixed-seed samples, and missing codes are counted on the codes that the decoder outputs.
-At ss_cold 4 samples of the array are free of missing codes (0 to 5 missing codes a sample), against none when
-the transitions are counted in unit order, and the search ends at codes 49 to 63, at 63 in 3 samples, which count
-as not free. At tt the rail's sigma at code 32 is 16.3 mV. The short first stages of the array and the OTA's input
+At ss_cold 6 samples of the array are free of missing codes (0 to 6 missing codes a sample), against none when
+the transitions are counted in unit order, and the search ends at codes 47 to 63, at 63 in 5 samples, which count
+as not free. At tt the rail's sigma at code 32 is 16.2 mV. The samples are those of the CI run with the lumped
+string ends, whose fewer draws give every sample new values; with the separate units 4 of 30 were free. The short first stages of the array and the OTA's input
 pair set these figures (design notes, sections 2.3 to 2.5).
 
 6. Power
@@ -685,28 +689,29 @@ that list, and ``signoff run`` ends with SIGNOFF OPEN while it holds a row that 
 ==========================  ===============================================================================
 Item                        Figures and cause
 ==========================  ===============================================================================
-ramp                        1.97 LSB at ss_cold and 3.51 LSB at ff_hot. The low units decide too slowly at
+ramp                        1.97 LSB at ss_cold and 3.56 LSB at ff_hot. The low units decide too slowly at
                             ss_cold, and the INL at the found code is 3.59 LSB at ff_hot.
 sndr                        20.5 dB at ss_cold and 17.9 dB at ff_hot on the model, for the ramp row's cause.
-mismatch_yield              4 of 30 samples free of missing codes at the decoder's output at ss_cold. The
+mismatch_yield              6 of 30 samples free of missing codes at the decoder's output at ss_cold. The
                             short first stages match poorly, and about 12 to 16 times their width would be
                             needed.
 decision_time               10.9 ns at ss_cold for unit 16 at 0.25 LSB overdrive. After a full-scale step
                             unit 1 takes 592 ns there (unit_tran).
 regulator_error             53 to 81 mV. The OTA's gain of 11 to 16 leaves this static error.
 load_regulation             33.8 mV at tt and 105.2 mV at ff_hot, for the same cause.
-regulator_sigma             16.3 mV at tt, set by the OTA's pair, which the tap tree cannot drive when larger.
+regulator_sigma             16.2 mV at tt, set by the OTA's pair, which the tap tree cannot drive when larger.
 loop_gain                   4.7 to 17.6 dB least DC loop gain, against 52 dB.
 startup_level               25 to 70 mV, the regulator's static error.
 trim_step_up                4.17 mV at ss_cold, where the rail sits 4.7 % low and the step shrinks with it.
-switch_tenth_width          The planted slow sampling switch lowers the model's SNDR at tt from 30.05 to
-                            26.39 dB, but the sndr row already fails at ss_cold and ff_hot, so the fault
+switch_tenth_width          The planted slow sampling switch lowers the model's SNDR at tt from 30.04 to
+                            26.57 dB, but the sndr row already fails at ss_cold and ff_hot, so the fault
                             cannot be caught until that row is met.
 crossing corners            Trim reach at sf_cold, sf_hot and fs_hot, a missing code at fs_cold, the
                             regulator's error and dropout at 1.71 V and 125 C, and 42.6 degrees of phase
                             margin at ss_cold_rc_low.
-CI run time                 3321 s for ``.ci/run`` on a clean clone against an aim of 30 minutes, set by the
-                            whole-converter runs of adc_tran at 36 to 41 min each.
+CI run time                 4936 s for ``.ci/run`` on a clean clone against an aim of 30 minutes, set by the
+                            whole-converter runs of adc_tran at 49 to 62 min each, and 477 CPU-min in all
+                            against about 200 for a two-core machine.
 ==========================  ===============================================================================
 
 The attempts on the array and on the regulator are recorded in the design notes, sections 2.3 and 2.4.

@@ -305,6 +305,38 @@ adc_tran reads there.
     ran about 2.5 times slower. The time-out of adc_tran is now 110 min. In the CI run on a clean clone that followed, each adc_tran run
     finished in 55 to 77 min and the whole of ``.ci/run`` took 6536 s, so the run time stays an open item.
 
+12. The CI run of that round did not finish within CI's 120 min on the project's CI machine. Its spec check ended,
+    and the run was stopped in the faults check. On this machine the same run had taken 6536 s, with about 600
+    CPU-min summed over its runs (the six adc_tran runs about 380 of them, at 61 to 70 min each beside seven other
+    runs), so the eight cores were busy for most of the run and a slower machine had no room. Five changes cut the
+    CPU time, and none of them changes how a row is measured:
+
+    - regulator_ac swept its OTA copy with vh at 0.55 V, where one unit of the array sat at its own switching
+      point, and plain Newton failed at most of the 401 sweep points there, so dynamic gmin stepping took up to
+      13 min a run (ss_cold, code 0). The copy does not see vh, so the sweep now runs with vh at 0.35 V: the same
+      OTA range to the printed digit (170.937 / 1257.56 mV and gain 15.5828 at ss_cold, code 0) in 44 s against
+      the whole deck's 13 min, and the six runs take 12 CPU-min in all.
+    - The regulator string's runs of 8 and 64 units are lumped (section 2.3, item 12), which takes about 1,700 of
+      the string's 1,900 nodes out of every deck that holds the regulator.
+    - array_dc's mismatch samples run the search and the ramp at the found code only, as no row reads the reset
+      code's ramp or the slope runs over the samples.
+    - adc_tran takes a largest step of 5 ns in place of the 1 ns print step, which shortens the power-up (9054
+      against 7871 time points over the first 2.3 us at tt, in scratch copies of the deck), and at 125 MS/s it ends
+      after the main ramp, because the sine's power and ripple are figures of 100 MS/s only.
+    - The logic bench's row comes first among the project's rows, because signoff starts the runs in the order of
+      the rows that need them, and a logic_tran run takes about 9 min.
+
+    With the lump and the 5 ns step, adc_tran at tt reads every code-derived figure as before, at 100 and 125
+    MS/s: ramp error 0.407259 and 0.646873 LSB, T_1 0.41125 and 0.41375 V, T_16 0.5495 V, T_31 0.69625 V, trim
+    code 38 (``signoff sim signoff/tiq_adc.toml adc_tran --corner tt``, schematic blocks and extracted array).
+    The rail figures move a little: power 1.7379 against 1.7382 mW, ripple 12.78 against 12.61 mV. In the CI run on
+    a clean clone that followed, ``.ci/run`` took 4936 s against 6536 s, its spec check 4123 s and its faults check
+    762 s, and its processes used 477 CPU-min in all. The adc_tran runs took 49 to 62 min each beside the other
+    runs. Every adc_tran figure at tt and ss_cold reads as before, at both clock rates. At ff_hot and 100 MS/s the
+    converter reads T_31 one slow-ramp step higher, at 0.84875 against 0.84625 V, which took the ramp error there
+    from 3.51 to 3.56 LSB; at 125 MS/s it read 0.84875 V before and after. The run time stays an open item, with
+    its profile in ``signoff/pending``.
+
 The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
 and 12 fF on q_16, which also reaches the search). The adc_tran runs of section 2.4 include them.
 
@@ -406,9 +438,25 @@ committed, and their sizes are given in full.
     already holds the regulator. ngspice keeps a subcircuit's first definition and only warns about the second,
     so every candidate read as the committed OTA. The scratch decks now include the extracted array alone.
 
-The table below gives the committed regulator's figures, with the resized array as load, from ``signoff sim``
-of regulator_dc, regulator_ac, regulator_startup and regulator_trim at each corner with ``--samples 0``. Sigma is
-over 30 mismatch samples at tt (``signoff sim signoff/tiq_adc.toml regulator_dc --corner tt``).
+12. The string's ends were 327 and 566 separate units, about 1,900 of the regulator's nodes, which every deck that
+    holds the regulator solved at every point. Each run of 8 or 64 units is now one unit with the instance
+    multiplier m = 1/N, which divides the unit's head and body alike, so the run is N units exactly at every corner
+    and temperature and each tap keeps its fraction (a ratio of 1 to within 1e-9 at -40, 27 and 125 C, and 4695.8,
+    4769.6 and 4928.8 ohm for 64 units either way, tests/test_regulator_string.py). The kit's mult = N divides the
+    unit's mismatch draw by sqrt(N), as N independent units would. Two shorted units of m = N/2 put the run's
+    capacitance to substrate back, half at each end, where the drawn string spreads it along the run, so the
+    string's pole moves a little: the least phase margin went from 48.0, 51.3 and 46.6 to 47.8, 51.0 and 46.5
+    degrees (regulator_ac, tt, ss_cold and ff_hot). regulator_dc gives the same rail at every code and load to the
+    printed digit at tt, and the start-up and trim times moved by at most 2.4 ns (regulator_startup,
+    regulator_trim). The rail's time constant after a load step, which the model takes, went from 6.05, 7.85 and
+    5.15 ns to 5.95, 5.95 and 5.25 ns, and the model's SNDR from 30.03, 20.55 and 17.89 dB to 30.04, 20.52 and
+    17.87 dB (model, in the CI run). The mismatch samples draw in a new order, because the string now makes fewer
+    draws, so every sample of the array is a new one (section 2.5, item 3), and sigma(vrail) at code 32 over the 30
+    samples at tt is 16.2 mV against 16.3 mV.
+
+The table below gives the committed regulator's figures, with the resized array as load and the lumped string
+ends of item 12, from the ``signoff run`` of ``.ci/run`` on a clean clone (regulator_dc, regulator_ac,
+regulator_startup and regulator_trim at each corner). Sigma is over its 30 mismatch samples at tt.
 
 =========================================  =====  =============  =============  ============
 Figure                                     Limit  tt             ss_cold        ff_hot
@@ -417,14 +465,14 @@ Error at code 0, vh 0.35 / 0.75 V (mV)     4      -12.6 / -14.2  -62.9 / -62.9  
 Error at code 32, vh 0.35 / 0.75 V (mV)    4      -14.6 / -24.5  -69.4 / -69.5  65.5 / 0.1
 Error at code 63, vh 0.35 / 0.75 V (mV)    4      -19.0 / -52.8  -79.8 / -80.7  64.7 / -40.5
 Load regulation, worst code (mV)           1      33.8           0.94           105.2
-Sigma of vrail at code 32 (mV)             3      16.3
+Sigma of vrail at code 32 (mV)             3      16.2
 OTA gain                                          13.3           15.6           11.3
 DC loop gain, least (dB)                   52     8.6            17.6           4.7
-Phase margin, least (deg)                  45     48.0           51.3           46.6
+Phase margin, least (deg)                  45     47.8           51.0           46.5
 Gate margin (mV)                           100    210            125            130
-Start-up time (ns)                         1000   200            287            152
+Start-up time (ns)                         1000   201            288            152
 Start-up level error (mV)                  4      25.2           70.4           24.5
-Trim settling down / up (ns)               200    120 / 131      163 / 162      103 / 140
+Trim settling down / up (ns)               200    121 / 131      164 / 164      103 / 140
 Trim step error down / up (mV)             4      1.1 / 1.5      3.5 / 4.2      1.9 / 1.3
 Regulator supply, code 32, vh 0.35 V (uA)         521            530            555
 =========================================  =====  =============  =============  ============
@@ -547,6 +595,13 @@ its narrowest code is 0.90 LSB wide.
    and 20), found codes 48 to 63 and the same three pinned samples. The figures come from ``signoff sim
    signoff/tiq_adc.toml array_dc --corner ss_cold`` on the extracted array. The mismatch_yield row needs 25 of
    30, and the array's area that it needs is taken up with the array's three-corner sizing (section 2.4).
+
+3. With the lumped string ends (section 2.3, item 12) the string makes fewer mismatch draws, so the array's draws
+   come in a new order and the 30 samples are new ones. In the ``signoff run`` of ``.ci/run`` on a clean clone,
+   6 samples are free at the decoder's output (samples 11, 12, 16, 19, 22 and 28) and none in unit order, with 2
+   to 8 units out of order a sample. The other samples lose 1 to 6 codes, and the narrowest code is at most 0.09
+   LSB wide. The search ends at codes 47 to 63, at 63 in samples 9, 17, 18, 25 and 26, which count as not free.
+   The DNL at the decoder's output is 1.00 to 3.38 LSB.
 
 3. Model and calibration logic
 ==============================

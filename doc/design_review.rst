@@ -182,8 +182,8 @@ a row says otherwise, and the cases still open stand in ``signoff/pending``.
      - Serious
      - Partly fixed. The string, ends included, is one repeated res_high_po unit. The OTA's pair is unchanged,
        because a larger pair loads the tap behind the tree switches and costs phase margin (R14). With the
-       mirror at three fingers of 28/0.3 um, sigma is 16.3 mV. Over the 30 samples at ss_cold the search ends at
-       codes 49 to 63, and at code 63 in 3 of them (array_dc).
+       mirror at three fingers of 28/0.3 um, sigma is 16.3 mV, and 16.2 mV with the string's ends lumped. Over the
+       30 samples at ss_cold the search then ends at codes 47 to 63, and at code 63 in 5 of them (array_dc).
      - regulator_sigma (30 samples at tt, pending), and found_code_mismatch and search_pinned over the 30 samples
        of mismatch_yield at ss_cold.
    * - R3

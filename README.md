@@ -20,45 +20,44 @@ inverter and scales with that inverter's supply, so the array runs from its own 
 The table below follows section 4 of "tiq_adc datasheet", which also names the run of each figure. It
 gives the figures of the present circuits at the sign-off corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C) and ff_hot (ff, 1.89 V, 125 C). The comparator array is simulated as drawn and extracted
-(build/layout/tiq_array.gds), every other block from its schematic. The figures come from `signoff sim
-signoff/tiq_adc.toml` of the named bench at each corner with `--samples 0`, and the mismatch figures from its 30
-fixed-seed samples. The model rows come from the real-number model (model/tiq_adc_model.sv), built at each corner
+(build/layout/tiq_array.gds), every other block from its schematic. The figures come from the `signoff run
+signoff/tiq_adc.toml` of `.ci/run` on a clean clone of the present circuits, which runs the named bench at each
+corner, and the mismatch figures from its 30 fixed-seed samples. The model rows come from the real-number model (model/tiq_adc_model.sv), built at each corner
 from block runs at that corner, and the logic rows from Icarus and the stock OpenROAD flow, which run once.
-`signoff run signoff/tiq_adc.toml`, the last step of `make test`, runs the same benches. A blank
-value means that the bench measured nothing there, and `signoff/pending` gives the reason. The adc_tran rows come
-from the `signoff run` of `.ci/run` on a clean clone of the present circuits (datasheet, section 4.2).
+`signoff sim signoff/tiq_adc.toml BENCH` runs one bench alone. A blank value means that the bench measured
+nothing there, and `signoff/pending` gives the reason.
 
 | Figure (bench)                                    | Limit      | tt      | ss_cold | ff_hot  | Status                 |
 |---------------------------------------------------|------------|---------|---------|---------|------------------------|
-| Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.41    | 1.97    | 3.51    | missed at ss_cold and ff_hot |
+| Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.41    | 1.97    | 3.56    | missed at ss_cold and ff_hot |
 | Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.65    | 2.57    | 3.56    | missed at ss_cold and ff_hot |
 | Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.05    | 0.05    | 0.05    | met                    |
 | Calibration clocks (adc_tran)                     | 160        | 148     | 148     | 148     | met                    |
 | Trim code found (adc_tran)                        |            | 38      | 56      | 31      | no cal_err             |
 | Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.74    | 1.35    | 2.81    | met                    |
-| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 12.6 mV | 3.0 mV  | 40.4 mV | over the plan's budget at tt and ff_hot |
-| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.15    | 0.52    | 0.47    | met                    |
+| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 12.8 mV | 2.8 mV  | 40.7 mV | over the plan's budget at tt and ff_hot |
+| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.14    | 0.52    | 0.47    | met                    |
 | Missing codes at the found code (array_dc)        | 0          | 0       | 0       | 0       | met                    |
 | INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.12    | 2.27    | 3.59    | missed at ss_cold and ff_hot |
 | Found trim code (array_dc)                        | 2 to 61    | 38      | 56      | 32      | met                    |
-| Mismatch samples free of missing codes at the output (array_dc) | 25 of 30   |         | 4       |         | missed, 0 in unit order |
-| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 49 to 63, 3 at 63 |  |                    |
+| Mismatch samples free of missing codes at the output (array_dc) | 25 of 30   |         | 6       |         | missed, 0 in unit order |
+| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 47 to 63, 5 at 63 |  |                    |
 | Endpoint LSB at the found code (array_dc)         | recorded   | 9.74 mV | 6.57 mV | 16.17 mV |                        |
-| Near-Nyquist SNDR, model (model)                  | 27 dB      | 30.03   | 20.55   | 17.89   | missed at ss_cold and ff_hot |
-| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.071 | 0.330 | 0.073   | met at tt       |
+| Near-Nyquist SNDR, model (model)                  | 27 dB      | 30.04   | 20.52   | 17.87   | missed at ss_cold and ff_hot |
+| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.071 | 0.330 | 0.074   | met at tt       |
 | Trim code found by the model (model)              | recorded   | 38      | 56      | 31      |                      |
 | Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.58    | 10.94   | 1.22    | missed at ss_cold      |
 | Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB (unit_tran) | recorded | 116 / 3.38 / 2.82 | 592 / 13.3 / 17.7 | 33 / 1.64 / 1.19 | slower direction, ns |
 | Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.30    | 0.35    | 0.31    | met                    |
 | Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 52.8    | 80.7     | 65.5     | missed                 |
 | Load regulation, worst code (regulator_dc)        | 1 mV       | 33.8    | 0.94     | 105.2    | missed at tt and ff_hot |
-| Sigma of vrail at code 32, 30 samples (regulator_dc) | 3 mV    | 16.3    |          |          | missed                 |
+| Sigma of vrail at code 32, 30 samples (regulator_dc) | 3 mV    | 16.2    |          |          | missed                 |
 | DC loop gain, least (regulator_ac)                | 52 dB      | 8.6     | 17.6     | 4.7      | missed                 |
-| Phase margin, least (regulator_ac)                | 45 deg     | 48.0    | 51.3     | 46.6     | met                    |
+| Phase margin, least (regulator_ac)                | 45 deg     | 47.8    | 51.0     | 46.5     | met                    |
 | Gate margin (regulator_ac)                        | 100 mV     | 210     | 125      | 130      | met                    |
-| Start-up time (regulator_startup)                 | 1000 ns    | 200     | 287      | 152      | met, to 4 mV of the operating point |
+| Start-up time (regulator_startup)                 | 1000 ns    | 201     | 288      | 152      | met, to 4 mV of the operating point |
 | Start-up level error (regulator_startup)          | 4 mV       | 25.2    | 70.4     | 24.5     | missed                 |
-| Trim settling down / up (regulator_trim)          | 200 ns     | 120 / 131 | 163 / 162 | 103 / 140 | met             |
+| Trim settling down / up (regulator_trim)          | 200 ns     | 121 / 131 | 164 / 164 | 103 / 140 | met             |
 | Trim step error down / up (regulator_trim)        | 4 mV       | 1.1 / 1.5 | 3.5 / 4.2 | 1.9 / 1.3 | up missed at ss_cold  |
 | Regulator supply, code 32 (regulator_dc)          |             | 521 uA  | 530 uA   | 555 uA   | bleed 350 uA           |
 | Failed checks of the logic bench (logic_sim)      | 0          | 0       |         |         | met, no corner         |
