@@ -102,8 +102,9 @@ cload6 cal_err 0 10f
 .save v(vin_source) v(clk) v(rst_n) v(cal_done) v(cal_err) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) vsupply#branch v(xdut.vrail)
 .option klu bypass=1
-* The largest step is 5 ns rather than the print step, which cuts the power-up
-* and keeps the codes (design notes, section 2.2).
+* The largest step is 5 ns rather than the print step, which cuts the power-up.
+* It does not keep every code: at ff_hot it reads T_31 one slow-ramp step
+* higher than a 1 ns step does (design notes, section 2.2).
 .tran 1n {tstop} 0 5n
 
 * The analysis runs once, from the control block, and quit stops batch mode

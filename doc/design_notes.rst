@@ -307,22 +307,24 @@ adc_tran reads there.
 
 12. The CI run of that round did not finish within CI's 120 min on the project's CI machine. Its spec check ended,
     and the run was stopped in the faults check. On this machine the same run had taken 6536 s, with about 600
-    CPU-min summed over its runs (the six adc_tran runs about 380 of them, at 61 to 70 min each beside seven other
+    CPU-min summed over its runs (the six adc_tran runs about 380 of them, at 61 to 70 min each beside the other
     runs), so the eight cores were busy for most of the run and a slower machine had no room. Five changes cut the
-    CPU time, and none of them changes how a row is measured:
+    CPU time. None of them changes the method of a row's measurement, though the 5 ns step moved one reading:
 
     - regulator_ac swept its OTA copy with vh at 0.55 V, where one unit of the array sat at its own switching
       point, and plain Newton failed at most of the 401 sweep points there, so dynamic gmin stepping took up to
       13 min a run (ss_cold, code 0). The copy does not see vh, so the sweep now runs with vh at 0.35 V: the same
-      OTA range to the printed digit (170.937 / 1257.56 mV and gain 15.5828 at ss_cold, code 0) in 44 s against
-      the whole deck's 13 min, and the six runs take 12 CPU-min in all.
+      OTA range to the printed digit (170.937 / 1257.56 mV and gain 15.5828 at ss_cold, code 0). In a scratch deck
+      that holds the sweep alone it takes 44 s, where at 0.55 V it had not ended after more than 3 min, and the
+      six regulator_ac runs now take 12 CPU-min in all.
     - The regulator string's runs of 8 and 64 units are lumped (section 2.3, item 12), which takes about 1,700 of
       the string's 1,900 nodes out of every deck that holds the regulator.
     - array_dc's mismatch samples run the search and the ramp at the found code only, as no row reads the reset
       code's ramp or the slope runs over the samples.
-    - adc_tran takes a largest step of 5 ns in place of the 1 ns print step, which shortens the power-up (9054
-      against 7871 time points over the first 2.3 us at tt, in scratch copies of the deck), and at 125 MS/s it ends
-      after the main ramp, because the sine's power and ripple are figures of 100 MS/s only.
+    - adc_tran takes a largest step of 5 ns in place of the 1 ns print step, which shortens the power-up (7871
+      against 9054 time points over the first 2.3 us at tt, in scratch copies of the deck), and at 125 MS/s it ends
+      after the main ramp, because the sine's power and ripple are figures of 100 MS/s only. The 5 ns step turned
+      out to move one code reading at ff_hot (below).
     - The logic bench's row comes first among the project's rows, because signoff starts the runs in the order of
       the rows that need them, and a logic_tran run takes about 9 min.
 
@@ -334,7 +336,13 @@ adc_tran reads there.
     762 s, and its processes used 477 CPU-min in all. The adc_tran runs took 49 to 62 min each beside the other
     runs. Every adc_tran figure at tt and ss_cold reads as before, at both clock rates. At ff_hot and 100 MS/s the
     converter reads T_31 one slow-ramp step higher, at 0.84875 against 0.84625 V, which took the ramp error there
-    from 3.51 to 3.56 LSB; at 125 MS/s it read 0.84875 V before and after. The run time stays an open item, with
+    from 3.51 to 3.56 LSB; at 125 MS/s it read 0.84875 V before and after. The 5 ns step made that change, not
+    the lump: a scratch copy of the CI run's ff_hot deck with the lumped ends and the 1 ns step read T_31 at
+    0.84625 V and a ramp error of 3.50768 LSB, as before. So the 5 ns step does not keep every code, and the
+    converter's reading of T_31 at ff_hot depends on it by one step of the slow ramp. The step saved 13 % of the
+    time points and 78 s of CPU time over the first 2.3 us at tt, mostly in the power-up, about 3 % of a whole
+    run. It is still in
+    the bench, and whether it goes back to 1 ns is open with the run time. The run time stays an open item, with
     its profile in ``signoff/pending``.
 
 The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
