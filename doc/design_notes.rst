@@ -342,8 +342,11 @@ adc_tran reads there.
     converter's reading of T_31 at ff_hot depends on it by one step of the slow ramp. The step saved 13 % of the
     time points and 78 s of CPU time over the first 2.3 us at tt, mostly in the power-up, about 3 % of a whole
     run. It is still in
-    the bench, and whether it goes back to 1 ns is open with the run time. The run time stays an open item, with
-    its profile in ``signoff/pending``.
+    the bench, and whether it goes back to 1 ns is open with the run time. A second CI run on a clean clone, of the
+    commit that gave these figures to the docs, took 5705 s and 580 CPU-min (spec check 4659 s, faults check 982 s)
+    with the same figures, while that scratch ff_hot run shared the machine for its first hour: the run time and
+    the summed CPU time both grow with the load beside them. The run time stays an open item, with its profile in
+    ``signoff/pending``.
 
 The top cell carries wire estimates on every t line (18 fF, 120 um of metal 2) and every q line (6 fF for 40 um,
 and 12 fF on q_16, which also reaches the search). The adc_tran runs of section 2.4 include them.
