@@ -152,18 +152,17 @@ def figures(waves, sine=True):
                                   for bit in range(6)))
     result["cal_err"] = int(np.interp(end, waves["time"], waves["cal_err"]) > 0.5 * waves["vdd"][-1])
     result["period_ns"] = period * 1e9
+    result["vrail_ramp_span_mv"] = rail_span_mv(waves, edges[first], end)
     if not sine:
         print("note: no near-Nyquist sine at this clock rate, so no power or ripple figure")
-        result["vrail_ramp_span_mv"] = float(np.ptp(waves["vrail"][(waves["time"] >= edges[first])
-                                                                  & (waves["time"] <= end)])) * 1e3
         return result
-    sine = last + 1 + SETTLE
-    if sine + SINE_SAMPLES > edges.size:
-        raise MeasureError(f"the run ends {sine + SINE_SAMPLES - edges.size} samples short of the sine")
-    window = inputs[sine:sine + SINE_SAMPLES]
+    sine_first = last + 1 + SETTLE
+    if sine_first + SINE_SAMPLES > edges.size:
+        raise MeasureError(f"the run ends {sine_first + SINE_SAMPLES - edges.size} samples short of the sine")
+    window = inputs[sine_first:sine_first + SINE_SAMPLES]
     if np.ptp(window) < SINE_SPAN:
         raise MeasureError(f"the sine's samples span {np.ptp(window) * 1e3:.0f} mV, not full scale")
-    result |= supply_figures(waves, edges[sine], edges[sine + SINE_SAMPLES - 1] + period, edges[first], end)
+    result |= supply_figures(waves, edges[sine_first], edges[sine_first + SINE_SAMPLES - 1] + period)
     return result
 
 
@@ -176,15 +175,18 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(values[inside], span) / (span[-1] - span[0]))
 
 
-def supply_figures(waves, start, stop, ramp_first, ramp_last):
-    """Power and rail ripple over the near-Nyquist sine, and the rail's span over the main ramp."""
+def rail_span_mv(waves, start, stop):
+    """Peak-to-peak of vrail between start and stop, in mV."""
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    return float(np.ptp(waves["vrail"][inside])) * 1e3
+
+
+def supply_figures(waves, start, stop):
+    """Power, mean rail and rail ripple over the near-Nyquist sine."""
     time = waves["time"]
     power = -window_mean(time, waves["supply_current"] * waves["vdd"], start, stop)
-    sine = (time >= start) & (time <= stop)
-    ramp = (time >= ramp_first) & (time <= ramp_last)
     return {"power_mw": power * 1e3, "vrail_v": window_mean(time, waves["vrail"], start, stop),
-            "vrail_ripple_mv": float(np.ptp(waves["vrail"][sine])) * 1e3,
-            "vrail_ramp_span_mv": float(np.ptp(waves["vrail"][ramp])) * 1e3}
+            "vrail_ripple_mv": rail_span_mv(waves, start, stop)}
 
 
 def main(folder):
