@@ -9,7 +9,7 @@ CORNERS ?= tt,ss_cold,ff_hot
 
 include mk/logic.mk
 
-.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners crossings crossing-runs \
+.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners bound crossings crossing-runs \
 	plots clean
 
 all: build
@@ -51,6 +51,10 @@ sign-off:
 # Block benches at every corner, outside CI
 corners:
 	$(SIGNOFF) sim signoff/tiq_adc.toml th_tran unit_dc unit_tran regulator_trim logic_tran --corner $(CORNERS)
+
+# Decision-time bound of the low units at tt, ss_cold and ff_hot, outside CI
+bound:
+	$(PYTHON) tools/low_unit_bound.py
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

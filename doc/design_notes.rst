@@ -614,6 +614,98 @@ its narrowest code is 0.90 LSB wide.
    LSB wide. The search ends at codes 47 to 63, at 63 in samples 9, 17, 18, 25 and 26, which count as not free.
    The DNL at the decoder's output is 1.00 to 3.38 LSB.
 
+2.6 Speed of the low units
+--------------------------
+
+Below midscale the first-stage NMOS of each unit is the weak device. At its transition it sees the input itself
+(T_1 is 0.400, 0.437 and 0.356 V at tt, ss_cold and ff_hot), so it works in weak inversion, and its width scales
+its current and the capacitance of node a together. After a full-scale step node a starts at vrail or at 0 V and
+must reach the trip of the booster's first inverter, which bounds a unit's decision time by t = C_a dV / I_net,
+with I_net = (1 - exp(-Vov / (n Vt))) I_bal at an overdrive Vov and I_bal the first stage's current at its
+transition. The figures of this section come from ``make bound`` (``tools/low_unit_bound.py``) on the committed
+sizing table, from the schematic of the unit on an ideal rail. At each corner the rail is the one that puts T_16
+on 0.55 V (1.4706, 1.5001 and 1.4947 V at tt, ss_cold and ff_hot), and every T_k is read there with the booster
+and the whole array in place. The run takes about 260 s of CPU time.
+
+The current per micron of nfet_01v8_lvt at Vgs = T_k, with Vds at the booster's trip and at the committed width
+of 13 um, is given below against length for units 1, 4, 8 and 12 (nA/um).
+
+================  =====  =====  =====  =====  =====  =====  =====
+Unit, corner      0.3    0.4    0.6    0.7    0.8    1.2    2.0
+================  =====  =====  =====  =====  =====  =====  =====
+1, tt             41.2   50.6   51.6   51.9   51.4   50.0   44.4
+4, tt             87.8   107    108    108    107    103    90.1
+8, tt             233    277    276    275    270    255    215
+12, tt            581    674    654    644    626    568    459
+1, ss_cold        6.02   9.17   11.8   12.9   13.5   15.4   15.4
+4, ss_cold        13.2   19.8   25.2   27.2   28.5   31.6   30.8
+8, ss_cold        38.1   55.4   68.1   72.6   75.1   80.4   75.4
+12, ss_cold       110    153    180    188    192    198    179
+1, ff_hot         192    205    180    171    162    140    112
+4, ff_hot         403    429    377    358    340    292    230
+8, ff_hot         948    997    868    819    773    649    494
+12, ff_hot        1953   2010   1708   1595   1490   1212   886
+================  =====  =====  =====  =====  =====  =====  =====
+
+At ss_cold the committed 0.3 um is the weakest length of the grid for every unit, and at tt every length from 0.4 to
+0.8 um gives more. Over units 1 to 12 the length that gives the most current is 0.7 um up to unit 6 at tt and 0.4 um
+from unit 8 up, 1.2 um at ss_cold (2 um for unit 1), and 0.4 um at ff_hot, where longer devices lose. For unit 1 it
+gives 1.26, 2.56 and 1.07 times the current of 0.3 um at tt, ss_cold and ff_hot. A 1 um wide device starts lower
+(24.1 and 2.32 nA/um for unit 1 at tt and ss_cold) and gains more, 1.54 and 3.6 times at 0.8 and 2 um.
+
+The table below gives node a, the swing and the first-stage currents of unit 1. C_a comes from node a's
+admittance at 1 MHz with the unit biased at its transition, vh held as an AC ground and the output loaded with
+2 fF, and its parts from each device alone at the same levels. C_a of units 2 to 12 lies within 0.2 fF of unit
+1's.
+
+===============================================  ==================  ==================  ==================
+Figure (unit 1)                                  tt                  ss_cold             ff_hot
+===============================================  ==================  ==================  ==================
+Booster trip, b = a (V)                          0.789               0.743               0.832
+Swing from vrail down to the trip (V)            0.682               0.757               0.663
+Swing from 0 V up to the trip (V)                0.789               0.743               0.832
+C_a (fF)                                         14.3                16.3                12.5
+C_a per um of NMOS width (fF)                    1.10                1.25                0.96
+NMOS / PMOS / booster parts of C_a (fF)          8.42 / 0.25 / 5.65  9.04 / 0.26 / 6.99  7.74 / 0.25 / 4.53
+Booster input with a at 0 V / vrail (fF)         1.30 / 1.54         1.29 / 1.50         1.33 / 1.67
+Slope factor n at T_1                            1.51                1.45                1.58
+I_bal (uA)                                       0.534               0.078               2.49
+I_net at 1 LSB (uA)                              0.121               0.023               0.420
+Net current at 1 LSB with a at vrail / 0 V (uA)  0.886 / 0.605       0.151 / 0.097       3.64 / 2.69
+===============================================  ==================  ==================  ==================
+
+The bound at 1 LSB in the slower direction and the simulated decision time are given below, with the simulated
+time over the 8 ns that a step has at 100 MS/s (10 ns less the track settling). Each simulation drives vh
+through 50 ohm, steps it from 0.71 V down to T_k - 1 LSB or from the lower of 0.39 V and T_1 - 20 mV up to
+T_k + 1 LSB with the whole array on the trimmed rail, and times the unit's output at vdd/2 from the step's
+mid-time.
+
+====  ================  ================  ================  ==========  ==========  ==========
+Unit  tt                ss_cold           ff_hot            tt          ss_cold     ff_hot
+      bound / sim (ns)  bound / sim (ns)  bound / sim (ns)  sim / 8 ns  sim / 8 ns  sim / 8 ns
+====  ================  ================  ================  ==========  ==========  ==========
+1     93.4 / 38.3       542 / 185         24.8 / 11.5       4.79        23.2        1.43
+2     72.7 / 29.7       421 / 144         19.4 / 8.91       3.71        18.0        1.11
+4     44.8 / 18.0       255 / 84.7        12.2 / 5.58       2.25        10.6        0.70
+6     28.2 / 10.9       144 / 46.1        8.14 / 3.67       1.36        5.76        0.46
+8     17.8 / 6.79       89.7 / 28.1       5.44 / 2.45       0.85        3.51        0.31
+10    11.4 / 4.41       52.7 / 16.4       3.94 / 1.78       0.55        2.05        0.22
+12    7.54 / 2.88       33.1 / 9.90       2.83 / 1.30       0.36        1.24        0.16
+16    3.60 / 1.36       18.0 / 4.87       1.42 / 0.760      0.17        0.61        0.09
+====  ================  ================  ================  ==========  ==========  ==========
+
+Of the units simulated, units 8 to 16 decide within one period at tt, unit 16 alone at ss_cold, and units 4 to
+16 at ff_hot. Unit 1 needs 4.8, 23 and 1.4 times the budget, and unit 12 misses at ss_cold by 1.24 times. With
+C_a as it is, the best length's current would still leave unit 1 at about 3.8 and 9 times the budget at tt and
+ss_cold. unit_tran reads unit 1 at 56, 266 and 17 ns at 1 LSB on the extracted array (section 2.2, item 10).
+
+The bound lies 2.2 to 4.3 times above the transistors for units 1 to 12, and orders the units and corners as they
+do. It takes the net current at the transition for the whole swing, while the device that loses starts with no
+voltage across it. With a at vrail the PMOS carries nothing, and unit 1's net current is 7.3 times I_net at tt. With
+a at 0 V the NMOS carries nothing (5.0 times). The booster's share of C_a is mostly the Miller gain of its first
+inverter near the trip, where its input takes 5.5 fF at tt against 1.3 to 1.5 fF with a at either end. At 0.25 and
+0.5 LSB the bound is 3.5 to 3.8 and 1.8 to 1.9 times its 1 LSB figure.
+
 3. Model and calibration logic
 ==============================
 
