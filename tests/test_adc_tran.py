@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from tiq import adc_tran
-from tiq.measure import LSB, MeasureError
+from tiq.measure import LSB, MeasureError, print_figures
+from tiq.spectrum import sndr_db
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 10e-9
@@ -38,11 +39,19 @@ def main_ramp():
     return slice(first, first + RAMP_SAMPLES)
 
 
-def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0, sine_amplitude=0.16, cut=0):
+def sine_part():
+    """Indices of the sine's 32 judged samples in the schedule."""
+    first = main_ramp().stop + SETTLE
+    return slice(first, first + SINE_SAMPLES)
+
+
+def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0, sine_amplitude=0.16, cut=0,
+                    sine_shift=None):
     """An ideal converter's pins, on a 0.1 ns grid, with its code latency in periods.
 
     ramp_shift moves the codes of the main ramp only. Shifted slow ramps would
     lose their endpoint transitions, and the ramp error would then be NaN.
+    sine_shift = {index: codes} moves the codes of the sine's samples by index, 0 to 31.
     """
     start = 1.0e-6
     release = start + 10 * PERIOD + PERIOD / 4
@@ -54,13 +63,18 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0,
     phase = np.mod(time - start, PERIOD)
     clk = np.where((time >= start) & (phase < PERIOD / 2), VDD, 0.0)
     sample_times = first + PERIOD * np.arange(inputs.size)
+    # Each input holds for 0.02 periods either side of its edge, so the grid's
+    # rounding of the edge cannot move it, and a jump ends 0.15 periods after it.
     jumps = np.flatnonzero(np.abs(np.diff(inputs)) > 0.01)
-    knots = np.concatenate([sample_times, sample_times[jumps] + 0.15 * PERIOD])
-    values = np.concatenate([inputs, inputs[jumps + 1]])
+    knots = np.concatenate([sample_times - 0.02 * PERIOD, sample_times + 0.02 * PERIOD,
+                            sample_times[jumps] + 0.15 * PERIOD])
+    values = np.concatenate([inputs, inputs, inputs[jumps + 1]])
     order = np.argsort(knots)
     vin = np.interp(time, knots[order], values[order], left=inputs[0])
     codes = np.searchsorted(levels, inputs, side="right")
     codes[main_ramp()] = np.minimum(codes[main_ramp()] + ramp_shift, 31)
+    for index, shift in (sine_shift or {}).items():
+        codes[sine_part().start + index] = np.clip(codes[sine_part().start + index] + shift, 0, 31)
     index = np.floor((time - first) / PERIOD + 0.5).astype(int) - latency
     shown = np.where((index >= 0) & (index < inputs.size), codes[np.clip(index, 0, inputs.size - 1)], 0)
     rising = start + PERIOD * np.arange(400)
@@ -167,3 +181,245 @@ def test_sine_follows_the_clock_rate(monkeypatch, rate, expected):
     monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "fast")
     with pytest.raises(MeasureError):
         adc_tran.sine_expected()
+
+
+# ---------------------------------------------------------------------------
+# The near-Nyquist sine against the endpoint line
+# ---------------------------------------------------------------------------
+
+# Transitions on the midpoints of the outer slow ramps' steps, where the run
+# reads T_1 and T_31 exactly, so the endpoint line is this quantiser itself.
+EXACT = IDEAL + 0.00125
+# T_1 = 0.45125 V and T_31 = 0.65125 V: some of the sine's samples lie outside.
+NARROW = 0.45125 + 0.2 / 30 * np.arange(31)
+# T_1 = 0.38125 V and T_31 = 0.71125 V: every sample of the sine lies inside.
+WIDE = 0.38125 + 0.011 * np.arange(31)
+CYCLES = 15 / SINE_SAMPLES
+
+
+def sine_schedule():
+    """(input before each of the sine's samples, the sample's input)."""
+    inputs = schedule()
+    part = sine_part()
+    return inputs[part.start - 1:part.stop - 1], inputs[part]
+
+
+def bottom_after_top(levels):
+    """Indices of the sine's judged samples in the lower third that follow one in the upper third."""
+    previous, inputs = sine_schedule()
+    first, last = levels[0], levels[-1]
+    third = (last - first) / 3
+    return np.flatnonzero((inputs >= first) & (inputs < first + third) & (previous > first + 2 * third))
+
+
+def sine_run(tmp_path, **options):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, **options)
+    return adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+
+
+def test_ideal_quantiser_is_on_the_line(tmp_path):
+    result = sine_run(tmp_path, levels=EXACT)
+    inputs = sine_schedule()[1]
+    judged = int(np.sum((inputs >= EXACT[0]) & (inputs <= EXACT[-1])))
+    assert result["t1_v"] == pytest.approx(EXACT[0], abs=1e-6)
+    assert result["t31_v"] == pytest.approx(EXACT[-1], abs=1e-6)
+    assert 0 < judged < SINE_SAMPLES
+    assert result["sine_judged"] == judged
+    assert result["sine_left_out"] == SINE_SAMPLES - judged
+    assert result["sine_codes_off"] == 0
+    assert result["sine_largest_error_codes"] == 0
+    assert result["sine_worst_bottom_error_codes"] == 0
+    assert result["sine_worst_bottom_code"] == result["sine_worst_bottom_line_code"]
+    assert result["sine_sndr_db"] == pytest.approx(result["sine_sndr_ideal_db"], abs=1e-9)
+    assert 20 < result["sine_sndr_db"] < 40
+
+
+def test_shifted_bottom_samples_are_found(tmp_path):
+    previous, inputs = sine_schedule()
+    first, last = EXACT[0], EXACT[-1]
+    bottom = np.flatnonzero((inputs >= first) & (inputs < first + (last - first) / 3))
+    after_top = bottom_after_top(EXACT)
+    assert bottom.size > after_top.size > 0
+    result = sine_run(tmp_path, levels=EXACT, sine_shift=dict.fromkeys(bottom.tolist(), 5))
+    assert result["sine_codes_off"] == bottom.size
+    assert result["sine_largest_error_codes"] == 5
+    assert result["sine_worst_bottom_error_codes"] == 5
+    named = int(np.argmin(np.abs(inputs - result["sine_worst_bottom_v"])))
+    assert named in after_top
+    assert result["sine_worst_bottom_v"] == pytest.approx(inputs[named], abs=1e-6)
+    line_code = int(np.searchsorted(EXACT, inputs[named], side="right"))
+    assert result["sine_worst_bottom_line_code"] == line_code
+    assert result["sine_worst_bottom_code"] == line_code + 5
+    assert result["sine_sndr_db"] < result["sine_sndr_ideal_db"] - 3
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_worst_bottom_sample_in_either_place(tmp_path, which):
+    after_top = bottom_after_top(EXACT)
+    assert after_top.size >= 2
+    shift = dict.fromkeys(after_top.tolist(), 5) | {int(after_top[which]): 7}
+    result = sine_run(tmp_path, levels=EXACT, sine_shift=shift)
+    inputs = sine_schedule()[1]
+    assert result["sine_worst_bottom_v"] == pytest.approx(inputs[after_top[which]], abs=1e-6)
+    assert result["sine_worst_bottom_error_codes"] == 7
+    assert result["sine_largest_error_codes"] == 7
+    assert result["sine_codes_off"] == after_top.size
+
+
+def test_samples_outside_the_endpoints_are_left_out(tmp_path):
+    inputs = sine_schedule()[1]
+    outside = int(np.sum((inputs < NARROW[0]) | (inputs > NARROW[-1])))
+    assert outside > 0
+    result = sine_run(tmp_path, levels=NARROW)
+    assert result["t1_v"] == pytest.approx(NARROW[0], abs=1e-6)
+    assert result["t31_v"] == pytest.approx(NARROW[-1], abs=1e-6)
+    assert result["sine_left_out"] == outside
+    assert result["sine_judged"] == SINE_SAMPLES - outside
+    assert result["sine_codes_off"] == 0
+    # A code moved on a sample that is left out counts nowhere
+    low = int(np.argmin(inputs))
+    shifted = sine_run(tmp_path, levels=NARROW, sine_shift={low: 5})
+    assert shifted["sine_codes_off"] == 0 and shifted["sine_left_out"] == outside
+    wide = sine_run(tmp_path, levels=WIDE)
+    assert wide["sine_judged"] == SINE_SAMPLES and wide["sine_left_out"] == 0
+    assert wide["sine_codes_off"] == 0
+
+
+def test_main_prints_the_sine_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "100")
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, levels=EXACT, sine_shift={int(bottom_after_top(EXACT)[0]): -3})
+    assert adc_tran.main(tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["sine_codes_off"] == "1"
+    assert printed["sine_largest_error_codes"] == "-3"
+    assert printed["sine_worst_bottom_error_codes"] == "-3"
+    for name in ("sine_judged", "sine_left_out", "sine_worst_bottom_v", "sine_worst_bottom_code",
+                 "sine_worst_bottom_line_code", "sine_sndr_db", "sine_sndr_ideal_db"):
+        assert np.isfinite(float(printed[name]))
+
+
+def test_no_sine_figures_at_125(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "125")
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, cut=SETTLE + SINE_SAMPLES + 2)
+    assert adc_tran.main(tmp_path) == 0
+    assert "sine_" not in capsys.readouterr().out
+
+
+def test_garbled_and_short_runs_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "100")
+    path = tmp_path / adc_tran.WAVEFORMS
+    write_waveforms(path)
+    lines = path.read_text().split("\n")
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace(" ", " x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        adc_tran.read_waveforms(path)
+    assert adc_tran.main(tmp_path) == 1
+    assert "does not parse" in capsys.readouterr().out
+    # The run ends half way through the sine
+    write_waveforms(path, cut=SINE_SAMPLES // 2)
+    with pytest.raises(MeasureError):
+        adc_tran.figures(adc_tran.read_waveforms(path))
+    assert adc_tran.main(tmp_path) == 1
+    assert "short of the sine" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Helpers of the sine's figures
+# ---------------------------------------------------------------------------
+
+def test_endpoint_codes():
+    inputs = [0.1, 0.3999, 0.4001, 0.4149, 0.5501, 0.6999, 0.7001, 0.9]
+    assert adc_tran.endpoint_codes(inputs, 0.40, 0.70).tolist() == [0, 0, 1, 2, 16, 30, 31, 31]
+    for first, last in [(0.7, 0.4), (0.4, 0.4), (np.nan, 0.7)]:
+        with pytest.raises(MeasureError):
+            adc_tran.endpoint_codes(inputs, first, last)
+
+
+@pytest.mark.parametrize("values, expected", [([5, -6], -6), ([-6, 5], -6), ([-2, 3], 3), ([3, -2], 3),
+                                              ([0, 0], 0), ([4, -4], 4), ([-4, 4], -4)])
+def test_largest_signed(values, expected):
+    assert adc_tran.largest_signed(values) == expected
+
+
+def test_largest_signed_of_nothing():
+    assert np.isnan(adc_tran.largest_signed([]))
+
+
+def test_fitted_sndr_of_a_pure_sine():
+    n = np.arange(SINE_SAMPLES)
+    codes = 15.5 + 10 * np.sin(2 * np.pi * CYCLES * n + 0.3)
+    assert adc_tran.fitted_sndr_db(codes, CYCLES) > 200
+
+
+def test_fitted_sndr_with_a_known_residual():
+    n = np.arange(SINE_SAMPLES)
+    sine = 15.5 + 10 * np.cos(2 * np.pi * CYCLES * n - 1.1)
+    # An alternating residual lies at Nyquist, apart from the sine and DC: 50 / 1
+    assert adc_tran.fitted_sndr_db(sine + (-1.0) ** n, CYCLES) == pytest.approx(10 * np.log10(50), abs=1e-6)
+    # White noise with its sine and DC parts taken out, so the fit leaves all of it
+    noise = np.random.default_rng(7).normal(0, 0.8, SINE_SAMPLES)
+    basis = np.column_stack([np.cos(2 * np.pi * CYCLES * n), np.sin(2 * np.pi * CYCLES * n), np.ones(n.size)])
+    noise -= basis @ np.linalg.lstsq(basis, noise, rcond=None)[0]
+    expected = 10 * np.log10(50 / np.mean(noise ** 2))
+    assert adc_tran.fitted_sndr_db(sine + noise, CYCLES) == pytest.approx(expected, abs=0.1)
+
+
+def test_fitted_sndr_agrees_with_the_spectrum():
+    codes = np.random.default_rng(3).integers(0, 32, SINE_SAMPLES)
+    codes = np.clip(np.round(15.5 + 15 * np.sin(2 * np.pi * CYCLES * np.arange(SINE_SAMPLES))) + codes % 3 - 1, 0, 31)
+    assert adc_tran.fitted_sndr_db(codes, CYCLES) == pytest.approx(sndr_db(codes, 15), abs=1e-9)
+
+
+def test_fitted_sndr_of_no_sine():
+    assert np.isnan(adc_tran.fitted_sndr_db(np.full(SINE_SAMPLES, 12), CYCLES))
+    with pytest.raises(MeasureError):
+        adc_tran.fitted_sndr_db([1.0, np.nan, 3.0, 4.0], CYCLES)
+
+
+def synthetic_sine(errors):
+    """Inputs (0.55 V before them) and codes with the given errors against a line from 0.40 to 0.70 V.
+
+    Two bottom samples at 0.42 and 0.43 V follow tops at 0.68 and 0.69 V.
+    """
+    inputs = np.array([0.55, 0.68, 0.42, 0.69, 0.43, 0.56])
+    codes = adc_tran.endpoint_codes(inputs[1:], 0.40, 0.70)
+    codes[[1, 3]] += errors
+    return inputs, codes
+
+
+@pytest.mark.parametrize("errors, worst", [([7, 3], 0.42), ([3, 7], 0.43), ([-7, 3], 0.42), ([3, -7], 0.43)])
+def test_worst_bottom_sample_in_both_orders(errors, worst, capsys):
+    inputs, codes = synthetic_sine(errors)
+    result = adc_tran.sine_figures(inputs, codes, 0.40, 0.70)
+    assert result["sine_worst_bottom_v"] == pytest.approx(worst)
+    assert result["sine_worst_bottom_error_codes"] == max(errors, key=abs)
+    assert result["sine_largest_error_codes"] == max(errors, key=abs)
+    assert result["sine_worst_bottom_code"] - result["sine_worst_bottom_line_code"] == max(errors, key=abs)
+    assert result["sine_codes_off"] == 2 and result["sine_judged"] == 5 and result["sine_left_out"] == 0
+    assert "estimates from 5 samples" in capsys.readouterr().out
+
+
+def test_no_bottom_sample_after_a_top_prints_nan(capsys):
+    inputs = np.array([0.55, 0.56, 0.42, 0.57, 0.43, 0.75])
+    codes = adc_tran.endpoint_codes(inputs[1:], 0.40, 0.70)
+    result = adc_tran.sine_figures(inputs, codes, 0.40, 0.70)
+    assert result["sine_judged"] == 4 and result["sine_left_out"] == 1
+    print_figures(result)
+    printed = capsys.readouterr().out
+    assert "note: no judged sample in the lower third follows one in the upper third" in printed
+    for name in ("sine_worst_bottom_v", "sine_worst_bottom_code", "sine_worst_bottom_line_code",
+                 "sine_worst_bottom_error_codes"):
+        assert f"{name} = nan\n" in printed
+
+
+def test_no_endpoint_line_prints_nan(capsys):
+    inputs, codes = synthetic_sine([2, 1])
+    result = adc_tran.sine_figures(inputs, codes, np.nan, 0.70)
+    assert np.isfinite(result["sine_sndr_db"])
+    print_figures(result)
+    printed = capsys.readouterr().out
+    assert "note: no endpoint line" in printed
+    for name in ("sine_judged", "sine_left_out", "sine_codes_off", "sine_largest_error_codes",
+                 "sine_worst_bottom_v", "sine_sndr_ideal_db"):
+        assert f"{name} = nan\n" in printed

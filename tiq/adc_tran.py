@@ -21,6 +21,7 @@ RAMP_SAMPLES = 64
 RAMP_STEP = 0.40 / (RAMP_SAMPLES - 1)
 SETTLE = 4
 SINE_SAMPLES = 32
+SINE_CYCLES = 15
 SINE_SPAN = 0.25
 
 
@@ -154,7 +155,7 @@ def figures(waves, sine=True):
     result["period_ns"] = period * 1e9
     result["vrail_ramp_span_mv"] = rail_span_mv(waves, edges[first], end)
     if not sine:
-        print("note: no near-Nyquist sine at this clock rate, so no power or ripple figure")
+        print("note: no near-Nyquist sine at this clock rate, so no power, ripple or sine figure")
         return result
     sine_first = last + 1 + SETTLE
     if sine_first + SINE_SAMPLES > edges.size:
@@ -163,6 +164,8 @@ def figures(waves, sine=True):
     if np.ptp(window) < SINE_SPAN:
         raise MeasureError(f"the sine's samples span {np.ptp(window) * 1e3:.0f} mV, not full scale")
     result |= supply_figures(waves, edges[sine_first], edges[sine_first + SINE_SAMPLES - 1] + period)
+    sine_stop = sine_first + SINE_SAMPLES
+    result |= sine_figures(inputs[sine_first - 1:sine_stop], codes[sine_first:sine_stop], found[1], found[UNITS])
     return result
 
 
@@ -187,6 +190,93 @@ def supply_figures(waves, start, stop):
     power = -window_mean(time, waves["supply_current"] * waves["vdd"], start, stop)
     return {"power_mw": power * 1e3, "vrail_v": window_mean(time, waves["vrail"], start, stop),
             "vrail_ripple_mv": rail_span_mv(waves, start, stop)}
+
+
+# ---------------------------------------------------------------------------
+# Codes of the near-Nyquist sine against the endpoint line
+# ---------------------------------------------------------------------------
+
+def endpoint_codes(inputs, first, last):
+    """Codes of the ideal quantiser with transitions first + (k - 1) * LSB_ep, k = 1 to 31.
+
+    LSB_ep = (last - first) / 30, so the line's T_1 and T_31 are first and last.
+    """
+    if not (math.isfinite(first) and math.isfinite(last)) or last <= first:
+        raise MeasureError("the endpoints are not two finite transitions in rising order")
+    levels = first + (last - first) / (UNITS - 1) * np.arange(UNITS)
+    return np.searchsorted(levels, np.asarray(inputs, dtype=float), side="right")
+
+
+def largest_signed(differences):
+    """The difference of largest magnitude, with its sign, the earliest on a tie; nan for none."""
+    differences = np.asarray(differences)
+    if differences.size == 0:
+        return math.nan
+    return differences[int(np.argmax(np.abs(differences)))].item()
+
+
+def fitted_sndr_db(codes, cycles_per_sample):
+    """SNDR in dB from a least-squares fit of a sine of known frequency plus DC.
+
+    The power of the fitted sine over the mean square of what the fit leaves,
+    inf where it leaves nothing and nan where the codes hold no sine at all.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 4 or not np.all(np.isfinite(codes)):
+        raise MeasureError("the codes are not one row of at least four finite numbers")
+    if np.ptp(codes) == 0:
+        return math.nan
+    phase = 2 * np.pi * cycles_per_sample * np.arange(codes.size)
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(codes.size)])
+    coefficients = np.linalg.lstsq(basis, codes, rcond=None)[0]
+    signal = 0.5 * (coefficients[0] ** 2 + coefficients[1] ** 2)
+    noise = float(np.mean((codes - basis @ coefficients) ** 2))
+    return math.inf if noise == 0 else float(10 * math.log10(signal / noise))
+
+
+def sine_figures(inputs, codes, first, last):
+    """The sine's codes against the endpoint line through first (T_1) and last (T_31).
+
+    inputs holds the sample before the sine and then the sine's samples, codes
+    the sine's codes. A judged sample is one whose input lies in [T_1, T_31],
+    the run's own endpoints: beyond them the line's code is 0 or 31 however
+    far the input lies, so a difference there tells little. The others are
+    left out and counted. A bottom sample is a judged one in the lower third of
+    the range whose preceding sample, judged or not, lies in the upper third.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    previous, inputs = inputs[:-1], inputs[1:]
+    if inputs.shape != codes.shape:
+        raise MeasureError("the sine's inputs and codes differ in length")
+    cycles = SINE_CYCLES / SINE_SAMPLES
+    result = dict.fromkeys(("sine_judged", "sine_left_out", "sine_codes_off", "sine_largest_error_codes",
+                            "sine_worst_bottom_v", "sine_worst_bottom_code", "sine_worst_bottom_line_code",
+                            "sine_worst_bottom_error_codes"), math.nan)
+    result["sine_sndr_db"] = fitted_sndr_db(codes, cycles)
+    result["sine_sndr_ideal_db"] = math.nan
+    print(f"note: sine_sndr_db and sine_sndr_ideal_db are estimates from {codes.size} samples, a sine of "
+          f"{SINE_CYCLES}/{SINE_SAMPLES} cycles a sample and DC fitted to every code, the rest counted as noise")
+    if not (math.isfinite(first) and math.isfinite(last)) or last <= first:
+        print("note: no endpoint line without T_1 and T_31, so the sine's figures against it are nan")
+        return result
+    line = endpoint_codes(inputs, first, last)
+    result["sine_sndr_ideal_db"] = fitted_sndr_db(line, cycles)
+    third = (last - first) / 3
+    judged = (inputs >= first) & (inputs <= last)
+    difference = codes.astype(int) - line
+    result |= {"sine_judged": int(np.sum(judged)), "sine_left_out": int(np.sum(~judged)),
+               "sine_codes_off": int(np.sum(difference[judged] != 0)),
+               "sine_largest_error_codes": largest_signed(difference[judged])}
+    chosen = np.flatnonzero(judged & (inputs < first + third) & (previous > first + 2 * third))
+    if chosen.size == 0:
+        print("note: no judged sample in the lower third follows one in the upper third, "
+              "so the worst bottom sample's figures are nan")
+        return result
+    index = chosen[int(np.argmax(np.abs(difference[chosen])))]
+    return result | {"sine_worst_bottom_v": float(inputs[index]), "sine_worst_bottom_code": int(codes[index]),
+                     "sine_worst_bottom_line_code": int(line[index]),
+                     "sine_worst_bottom_error_codes": int(difference[index])}
 
 
 def main(folder):
