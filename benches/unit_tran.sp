@@ -1,4 +1,4 @@
-* unit_tran: decision times of units 1, 16 and 31 against overdrive
+* unit_tran: decision times of units 1, 16 and 31, and of the low units
 * ---------------------------------------------------------------------------
 * unit_tran.sp  Comparator decision times of units 1, 16 and 31
 * ---------------------------------------------------------------------------
@@ -53,7 +53,7 @@ cl31  t31  0  2f
 
 .control
 set num_threads=1
-save t1 t16 t31
+save t1 t2 t4 t6 t8 t10 t12 t16 t31
 
 * ---- Rail trimmed onto T_16 = 0.55 V ----------------------------------------
 dc vsrc 0.35 0.75 0.0002
@@ -90,6 +90,17 @@ meas dc t1_trim when v(t1)=half rise=1
 meas dc t31_trim when v(t31)=half rise=1
 set level_1 = "$&t1_trim"
 set level_31 = "$&t31_trim"
+set low_units = ( 2 4 6 8 10 12 )
+set low_levels = ( )
+foreach unit $low_units
+  let low_trim = 0
+  meas dc low_trim when v(t$unit)=half rise=1
+  if low_trim <= 0
+    echo "error: unit $unit does not switch in the sweep"
+    quit 1
+  end
+  set low_levels = ( $low_levels "$&low_trim" )
+end
 echo "t1_v = $level_1"
 echo "t31_v = $level_31"
 
@@ -242,6 +253,53 @@ foreach unit 1 16 31
     echo "decision_{$label}_{$overdrive}_ns = $&slowest"
   end
 end
+
+* ---- Low units after full-scale steps ---------------------------------------
+* Units 2 to 12 at 1 LSB, both ways, to find the slowest low unit with unit 1.
+* The fallback and the error follow the steps above.
+set slowest_low = 0
+set slowest_unit = 0
+foreach position 1 2 3 4 5 6
+  set unit = $low_units[$position]
+  set threshold = $low_levels[$position]
+  foreach sign 1 -1
+    let target = $threshold + $sign*0.01
+    if $sign > 0
+      alterparam v_from = $bottom
+      set sense = rise
+      set direction = up
+    else
+      alterparam v_from = $top
+      set sense = fall
+      set direction = down
+    end
+    set target = "$&target"
+    alterparam v_to = $target
+    reset
+    tran 20p $span 0 50p
+    let crossing = 0
+    meas tran crossing when v(t$unit)=half $sense=1
+    let delay = 1e9*(crossing - 2.05e-9)
+    if delay <= 0
+      reset
+      tran 1n $long_span 0 1n
+      let crossing = 0
+      meas tran crossing when v(t$unit)=half $sense=1
+      let delay = 1e9*(crossing - 2.05e-9)
+    end
+    if delay <= 0
+      echo "error: unit $unit does not settle within $long_span at 1 LSB ($direction)"
+      quit 1
+    end
+    echo "decision_u{$unit}_{$direction}_1_ns = $&delay"
+    if delay > $slowest_low
+      set slowest_low = "$&delay"
+      set slowest_unit = $unit
+    end
+  end
+end
+echo "decision_low_2_12_1_ns = $slowest_low"
+echo "decision_low_2_12_unit = $slowest_unit"
 .endc
 
 .end
