@@ -113,16 +113,16 @@ drain column, because li alone would put about 2.4 kohm along a 32 um column. Th
 estimates on vh and vrail (``cw_vh`` and ``cw_vrail``, 50 fF each) are removed from the array netlist, since the
 extraction now gives the wiring. ``make layout-png`` renders ``doc/tiq_array_layout.png``.
 
-The checks of ``signoff run signoff/tiq_array.toml`` on the committed sizing table (section 2.4) gave the results
-below (SIGNOFF PASS).
+The checks of ``signoff run signoff/tiq_array.toml`` on the committed sizing table and unit (sections 2.4 and 2.8,
+each first-stage NMOS two fingers on one drain column) gave the results below (SIGNOFF PASS).
 
 =========================================  ==================================================
 Check or figure                            Result
 =========================================  ==================================================
 DRC, KLayout and Magic decks               no violation
-LVS                                        264 devices and 35 ports match
-Size and area                              145.0 x 29.7 um, 4,321 um2, 4.395 um pitch
-Wiring capacitance, all nets               543 fF
+LVS                                        297 devices and 35 ports match
+Size and area                              145.0 x 23.3 um, 3,395 um2, 4.395 um pitch
+Wiring capacitance, all nets               512 fF
 =========================================  ==================================================
 
 The row bench ``array_alone`` ramps vh at 10 mV/us from 0.2 to 0.95 V through 100 ohm, holds vrail at 1.47 V
@@ -132,9 +132,9 @@ same run, are given in the table below.
 =========================================  ==============  ==============  ==============
 Figure (array_alone, extracted)            tt              ss_cold         ff_hot
 =========================================  ==============  ==============  ==============
-DNL                                        0.158           0.541           0.442
+DNL                                        0.102           0.590           0.443
 Missing codes                              0               0               0
-Endpoint LSB                               9.97 mV         6.46 mV         16.41 mV
+Endpoint LSB                               9.97 mV         6.51 mV         16.30 mV
 =========================================  ==============  ==============  ==============
 
 The models configuration carries the array's layout key, so every bench of the converter simulates the extracted
@@ -143,7 +143,7 @@ array. Wire resistance is not extracted. The input capacitance of 2687 fF at mid
 script was also run on a scratch table of 0.15 um devices up to 60.8 um wide, which passed DRC and LVS.
 
 The planted fault ``pmos_width_from_neighbour`` draws unit 22's first-stage PMOS with unit 21's width. LVS
-catches it (x22/xmp is 3.49 um wide in the schematic and 3.28 um in the layout).
+catches it (x22/xmp is 2.78 um wide in the schematic and 2.595 um in the layout).
 
 1. In units with four NMOS fingers, two diffusion columns were drawn without contacts. LVS counted 39 lvt NMOS
    against 33 and left six nets at the NMOS diffusion edge unmatched. The list of column roles was built for the
@@ -622,8 +622,10 @@ Below midscale the first-stage NMOS of each unit is the weak device. At its tran
 its current and the capacitance of node a together. After a full-scale step node a starts at vrail or at 0 V and
 must reach the trip of the booster's first inverter, which bounds a unit's decision time by t = C_a dV / I_net,
 with I_net = (1 - exp(-Vov / (n Vt))) I_bal at an overdrive Vov and I_bal the first stage's current at its
-transition. The figures of this section come from ``make bound`` (``tools/low_unit_bound.py``) on the committed
-sizing table, from the schematic of the unit on an ideal rail. At each corner the rail is the one that puts T_16
+transition. The figures of this section come from ``make bound`` (``tools/low_unit_bound.py``) on the sizing table and the
+unit as they stood before the attempts of section 2.8 (one drain junction a NMOS finger, a standard NMOS in the
+booster's first inverter), from the schematic of the unit on an ideal rail. Section 2.8 gives the same figures
+for the committed unit. At each corner the rail is the one that puts T_16
 on 0.55 V (1.4706, 1.5001 and 1.4947 V at tt, ss_cold and ff_hot), and every T_k is read there with the booster
 and the whole array in place. The run takes about 260 s of CPU time.
 
@@ -705,6 +707,164 @@ voltage across it. With a at vrail the PMOS carries nothing, and unit 1's net cu
 a at 0 V the NMOS carries nothing (5.0 times). The booster's share of C_a is mostly the Miller gain of its first
 inverter near the trip, where its input takes 5.5 fF at tt against 1.3 to 1.5 fF with a at either end. At 0.25 and
 0.5 LSB the bound is 3.5 to 3.8 and 1.8 to 1.9 times its 1 LSB figure.
+
+2.7 The transistors' near-Nyquist codes
+---------------------------------------
+
+adc_tran quantises 32 samples of a near-Nyquist sine (15 cycles in 32 samples, 0.39 to 0.71 V) at 100 MS/s on
+the transistors, with the logic, after its ramps. Its post script (``tiq/adc_tran.py``) reads them against the
+run's own endpoint line, the ideal quantiser whose transitions run evenly from the T_1 to the T_31 that the same
+run's slow ramps give. A sample is judged when its input lies in [T_1, T_31], where the line's code says how far
+the input lies. Beyond the endpoints the line reads 0 or 31 however far out the input is, so those samples are
+left out and counted. The post prints the number judged and left out, the number of judged samples whose code
+differs from the line's, the largest difference with its sign, and the worst bottom sample that follows a top
+one: a judged sample in the lower third of [T_1, T_31] whose preceding sample lies in the upper third, with its
+input, its code and the line's code. Beside them it prints an SNDR from the 32 codes (a least-squares sine of the
+known frequency plus DC, the rest counted as noise) and the same estimate on the line's codes for the same
+samples, and says that both are estimates from 32 samples. These are recorded rows of ``signoff/tiq_adc.toml``
+(sine_judged, sine_codes_off, sine_largest_error, sine_worst_bottom_v, sine_worst_bottom_code, sine_sndr and
+sine_sndr_ideal), at every corner. ``tests/test_adc_tran.py`` gives the known answers: an ideal quantiser's codes
+differ nowhere, a shift of +5 codes on the bottom samples is found and named as the worst bottom sample, a sample
+outside the endpoints is left out and counted, and a garbled or short waveform file fails.
+
+The starting point is the table of architecture section 9, which judged all 32 samples against the line, on the
+circuits before section 2.8: 24 of 32 samples off at tt with a largest error of +6, bottom samples after a top
+one reading 5 to 7 against 0 to 3, and an SNDR estimate of 18.0 dB against 27.8 dB for the ideal quantiser; 23 of
+32 off at ss_cold, +11, bottom samples 8 to 11 against 0, 13.2 against 13.9 dB; 32 of 32 off at ff_hot, +5,
+20.2 against 27.4 dB. The post script, read with every sample judged, gives the same counts on those runs.
+Judged within [T_1, T_31], the same circuits give the figures below (adc_tran at tt and ss_cold, 100 MS/s, from
+``signoff sim signoff/tiq_adc.toml adc_tran --samples 0``, schematic blocks and extracted array, read with the
+present post script). At ss_cold 20 of the 32 samples lie outside the corner's endpoints (0.466 to 0.639 V), so
+few are judged there.
+
+=============================================  ======================  ======================
+Figure (circuits before section 2.8)           tt                      ss_cold
+=============================================  ======================  ======================
+Samples judged / left out                      23 / 9                  12 / 20
+Judged samples off the line                    19                      12
+Largest error (codes)                          +5                      +10
+Worst bottom sample after a top one            0.4215 V, code 7 vs 2   0.4677 V, code 11 vs 1
+SNDR estimate, transistors / ideal (dB)        18.05 / 27.83           13.17 / 13.85
+=============================================  ======================  ======================
+
+Every bottom sample after a top one reads high at both corners: the low units do not fall back within one period
+after the input leaves the top of the span (section 2.6), and the line's T_1 comes from slow ramps that do not
+see that lag.
+
+2.8 Three attempts on the low units
+-----------------------------------
+
+Architecture section 9 names three levers for units 1 to about 12: the first-stage NMOS at the length that gives
+the most current per micron at the unit's transition, at constant gate area; drains shared between the NMOS
+fingers; and the booster's first-inverter trip moved toward the level from which the slow transition starts. The
+slow direction of these units is the step down (unit_tran, both directions timed): vh falls from 0.71 V past
+T_k, node a starts near 0 V, where the NMOS held it, and rises on the PMOS's net current to the booster's trip,
+0.79 V at tt. A lower trip shortens that swing and lengthens the other, from vrail down, which is the faster one.
+
+Each attempt refitted the units it changed to their tt targets with ``tools/unit_table.py --refit --write`` (each
+PMOS's W/L by a bracketed search, its width at the floor and its length at least 10 nm clear of the kit's bin
+edges at 0.18, 0.25, 0.5 and 1 um; a unit whose PMOS length then stops just under a bin edge keeps it and is
+trimmed on its NMOS width), was drawn again with ``make layout`` (DRC and LVS clean in ``signoff run
+signoff/tiq_array.toml``), and was judged with ``signoff sim signoff/tiq_adc.toml BENCH --samples 0`` on the
+extracted array: unit_tran, th_tran and array_dc at tt, ss_cold and ff_hot, and adc_tran at tt and ss_cold at
+100 MS/s. The track phase stays at 50 %. The aim was unit 1's slower direction at 1 LSB after a full-scale step
+three times shorter at tt and two and a half times shorter at ss_cold than the 56 and 266 ns before, with kick_mv
+no larger at any corner.
+
+1. Attempt 1, drains shared. Each first-stage NMOS is drawn as two fingers of w_n/2 either side of one 0.28 um
+   drain column, so node a carries one drain junction where it carried one a finger, and the netlist's drain and
+   source areas and perimeters are the drawn ones (``spice/tiq_unit.spice``). The PMOS's areas follow the drawn
+   0.265 um end columns. The array's height fell from 29.67 to 23.67 um. The kit chooses the model bin of each
+   instance by its own width, so the half-width fingers changed every NMOS's strength a little, and the refit moved
+   the upper units' PMOS widths by up to 15 % (unit 24 from 4.07 to 3.445 um). Unit 7's PMOS length had sat on
+   the 0.25 um bin edge. The first refit could not place T_7 with a PMOS length clear of the edge: its target
+   falls in the step that the model takes at the edge, so the search stopped more than three times its 0.3 mV
+   tolerance off. The refit now keeps such a PMOS just under the edge, where it tracks its neighbours over the
+   corners, and trims the unit on its NMOS width, so unit 7 takes 0.240 um and 13.81 um of NMOS width.
+
+2. Attempt 2, attempt 1 with the NMOS of units 1 to 12 at 0.65 um and 6.0 um wide, the same gate area as 13 um at
+   0.3 um. Units 1 to 12 then differ in length from unit 13 up, so they shift apart over the corners: on the
+   extracted array the DNL at the found code was 2.43 LSB at ss_cold, and at ff_hot 1.0 LSB with 2 missing codes,
+   at the step between units 12 and 13 and where the longer PMOS of units 1 and 2 crosses the 1 um bin (array_dc).
+   The schematic array gave 2.43 and 1.85 LSB. It is not adoptable on the dnl and missing_codes rows.
+
+3. Attempt 3, attempt 1 with the booster's first NMOS an nfet_01v8_lvt of the least size (0.42 / 0.15 um, against
+   a standard 0.84 / 0.15 um device), which lowers the trip that node a rises to (0.767 against 0.789 V at tt in
+   ``make bound``) and takes the booster's part of node a's capacitance from 5.65 to 3.27 fF at tt (the same
+   run, mostly the first inverter's Miller gain near its trip). A pfet_01v8_hvt in the same
+   inverter, the other way to lower the trip, stopped ngspice's model check at ss. The layout draws the lvt
+   implant 0.2 um round that device's gate and diffusion.
+
+The table gives the figures of the circuits before and of each attempt, all on the extracted array. Before the
+attempts, unit_tran's unit 1, 16 and 31, th_tran and array_dc come from the CI run of section 2.2's last item,
+the slowest of units 2 to 12 from ``signoff sim signoff/tiq_adc.toml unit_tran --samples 0`` on the same
+circuits, and adc_tran from section 2.7. The attempts' figures come from ``signoff sim ... --samples 0``, with adc_tran at 100
+MS/s only. In the sine rows, "17 of 22" counts the judged samples whose code is off the line.
+
+=============================================  ===================  ===================  ===================  ===================
+Figure, tt / ss_cold / ff_hot                  Before               1, drains            2, drains, length    3, drains, booster
+=============================================  ===================  ===================  ===================  ===================
+Unit 1, 1 LSB, slower direction (ns)           55.8 / 266 / 16.9    47.0 / 226 / 14.2    66.2 / 195 / 24.3    45.0 / 219 / 13.4
+Unit 1, 0.25 LSB (ns)                          116 / 592 / 33.0     97.8 / 506 / 27.9    147 / 443 / 51.4     94.6 / 495 / 26.1
+Slowest of units 2 to 12, 1 LSB (ns), unit 2   43.4 / 207 / 13.1    36.5 / 176 / 11.0    51.5 / 175 / 17.8    34.7 / 169 / 10.4
+Unit 16, 0.25 LSB, decision_time (ns)          2.58 / 10.9 / 1.22   2.32 / 9.86 / 1.10   2.32 / 9.83 / 1.11   2.21 / 9.08 / 1.09
+Unit 16 / 31, 1 LSB, tt (ns)                   1.91 / 1.79          1.75 / 1.72          1.66 / 1.71          1.69 / 1.60
+Unit 16 / 31, 1 LSB, ss_cold (ns)              7.11 / 10.0          6.35 / 10.0          6.25 / 9.97          5.97 / 9.14
+kick_mv (mV)                                   8.85 / 11.9 / 2.60   8.36 / 12.3 / 2.15   5.88 / 8.23 / 2.36   8.27 / 12.4 / 2.10
+track_tau (ns)                                 0.30 / 0.35 / 0.31   0.30 / 0.35 / 0.30   0.30 / 0.34 / 0.30   0.30 / 0.35 / 0.30
+array_dc DNL at the found code (LSB)           0.14 / 0.52 / 0.47   0.08 / 0.47 / 0.60   0.16 / 2.43 / 1.00   0.08 / 0.54 / 0.56
+array_dc INL at the found code (LSB)           0.12 / 2.27 / 3.59   0.10 / 2.16 / 3.68   0.11 / 2.03 / 3.95   0.10 / 2.21 / 3.74
+adc_tran T_1, tt / ss_cold (V)                 0.41125 / 0.46625    0.41125 / 0.46375    0.41375 / 0.46375    0.40875 / 0.46375
+adc_tran ramp error, tt / ss_cold (LSB)        0.41 / 1.97          0.35 / 2.27          0.65 / 2.27          0.50 / 2.24
+Sine, judged samples off, tt / ss_cold         19 of 23 / 12 of 12  18 of 22 / 12 of 12  17 of 21 / 12 of 12  17 of 22 / 12 of 12
+Sine, largest error, tt / ss_cold (codes)      +5 / +10             +4 / +10             +6 / +11             +4 / +10
+Sine, worst bottom code vs line, tt / ss_cold  7 vs 2 / 11 vs 1     8 vs 4 / 11 vs 1     7 vs 1 / 12 vs 1     8 vs 4 / 11 vs 1
+Sine SNDR estimate, tt / ss_cold (dB)          18.05 / 13.17        18.80 / 13.56        18.30 / 12.99        19.59 / 13.51
+Ideal quantiser's estimate (dB)                27.83 / 13.85        27.54 / 13.96        25.92 / 13.96        28.03 / 14.07
+=============================================  ===================  ===================  ===================  ===================
+
+Attempt 3 is committed. It shortens unit 1's slower decision at 1 LSB after a full-scale step by 1.24, 1.21 and
+1.26 times at tt, ss_cold and ff_hot, the slowest of units 2 to 12 by 1.25, 1.22 and 1.26 times, and unit 16's
+decision_time figure by 1.17, 1.20 and 1.12 times. On the sine at tt its largest error is +4 against +5 codes, and
+its SNDR estimate is 1.5 dB higher. No attempt reaches the aim of three times at tt and two and a half times at
+ss_cold. Attempt 2, the only one with a smaller kick, is the slowest at tt and loses the dnl and missing_codes
+rows.
+
+Attempt 3 misses the kick aim at ss_cold, 12.4 against 11.9 mV (0.44 mV more), and meets it at tt and ff_hot. The
+cause was not analysed. It also moves three missed figures the wrong way. The INL at the found code at ff_hot goes
+from 3.59 to 3.74 LSB, with attempt 1's refitted table (3.68 LSB), whose upper PMOS widths moved with the NMOS
+fingers' model bin. adc_tran's ramp error goes from 0.41 to 0.50 LSB at tt and from 1.97 to 2.24 LSB at ss_cold.
+In both runs the worst sample is the main ramp's first, which follows the step down from the top of the span: it
+reads code 0 at 0.4135 V at tt, 1.5 LSB above the line's T_1, and at 0.477 V at ss_cold, 3.2 LSB above it. The
+faster units read T_1 lower on the slow ramps (0.40875 against 0.41125 V at tt, 0.46375 against 0.46625 V at
+ss_cold), closer to the static 0.400 and 0.437 V, and the main ramp's start still lags, so that lag lies further
+from the line. The function_tt row stays met at 0.50 LSB.
+
+``make bound`` on the committed unit and table (schematic unit on an ideal rail, 197 s of CPU time) gives the
+figures below, beside those of section 2.6 for the unit before.
+
+==================================================  ==================  ==================  ==================
+Figure (unit 1), before / committed                 tt                  ss_cold             ff_hot
+==================================================  ==================  ==================  ==================
+Booster trip, b = a (V)                             0.789 / 0.767       0.743 / 0.740       0.832 / 0.813
+C_a (fF)                                            14.3 / 9.79         16.3 / 10.60        12.5 / 8.79
+NMOS / booster parts of C_a (fF)                    8.42 / 5.65,        9.04 / 6.99,        7.74 / 4.53,
+                                                    6.27 / 3.27         6.59 / 3.76         5.90 / 2.65
+I_bal (uA)                                          0.534 / 0.517       0.078 / 0.074       2.49 / 2.50
+Simulated decision, 1 LSB, slower direction (ns)    38.3 / 29.1         185 / 142           11.5 / 8.66
+Units of 1, 2, 4, ..., 12, 16 within 8 ns           8 to 16 / 8 to 16   16 / 12 and 16      4 to 16 / 2 to 16
+==================================================  ==================  ==================  ==================
+
+On the committed unit, unit 1 needs 3.6, 18 and 1.08 times the 8 ns that a step has at 100 MS/s, unit 6 just
+misses at tt (8.37 ns) and unit 12 just fits at ss_cold (7.80 ns). The levers act on node a's capacitance and
+swing, which they cut by 1.46 and 1.03 times at tt, and not on the current that charges it. What is left of C_a
+is mostly the NMOS's own drain junction and gate-drain overlap (6.27 of 9.79 fF at tt), which scale with its
+width as its current does, so the width buys nothing. The length that gives the most current per micron at the
+unit's own width gives 1.27 times at tt and 2.5 times at ss_cold (0.7 and 1.2 um, same run), but at constant gate
+area the width and the current fall with length, attempt 2 gained nothing at tt, and a length apart from the
+upper units' costs the dnl row at the corners. With the specified topology, a first-stage NMOS driven by the input
+itself, unit 1 therefore stays several periods slow at tt and about twenty at ss_cold, and the sndr and ramp rows
+at ss_cold that depend on it stay pending (section 3.1).
 
 3. Model and calibration logic
 ==============================

@@ -100,6 +100,7 @@ class Stage(NamedTuple):
     l_n: float
     w_p: float
     l_p: float
+    lvt: bool
 
 
 def spice_lines(path):
@@ -126,23 +127,31 @@ def read_units():
 
 
 def read_unit_devices():
-    """First-stage models, and the three booster stages."""
+    """First-stage models, the NMOS finger count, and the three booster stages."""
     devices = {}
     for words in spice_lines(UNIT):
         if len(words) > 5 and words[0].lower().startswith("x") and "sky130_fd_pr__" in words[5]:
             devices[words[0].lower()] = (words[5], parameters(words[6:]))
+    nmos = sorted(name for name in devices if re.fullmatch(r"xmn\d*", name))
     try:
-        models = {"n": devices["xmn"][0], "p": devices["xmp"][0]}
-        stages = [Stage(*(float(devices[f"x{kind}{index}"][1][key]) for kind in "np" for key in ("w", "l")))
-                  for index in (1, 2, 3)]
-    except (KeyError, ValueError) as error:
+        models = {"n": devices[nmos[0]][0], "p": devices["xmp"][0]}
+        stages = [Stage(*(float(devices[f"x{kind}{index}"][1][key]) for kind in "np" for key in ("w", "l")),
+                        "lvt" in devices[f"xn{index}"][0]) for index in (1, 2, 3)]
+        if any("lvt" in devices[f"xp{index}"][0] for index in (1, 2, 3)):
+            raise ValueError("a booster PMOS is not a pfet_01v8")
+    except (IndexError, KeyError, ValueError) as error:
         sys.exit(f"error: {UNIT.name} does not give the first stage and three booster stages ({error})")
-    return models, stages
+
+    # The NMOS fingers share drain columns, which only an even count gives
+    share = f"w={{w_n/{len(nmos)}}}" if len(nmos) > 1 else "w={w_n}"
+    if len(nmos) % 2 and len(nmos) > 1 or any(f"w={devices[name][1]['w']}" != share for name in nmos):
+        sys.exit(f"error: {UNIT.name} must split w_n evenly over one or an even number of NMOS fingers")
+    return models, len(nmos), stages
 
 
-def fingers(width_um):
+def fingers(width_um, count=None):
     """Finger count and finger width (nm) of a first-stage device."""
-    count = max(1, math.ceil(width_um * 1000 / FINGER_MAX - 1e-9))
+    count = count or max(1, math.ceil(width_um * 1000 / FINGER_MAX - 1e-9))
     finger = snap(width_um / count)
     if finger < 420:
         sys.exit(f"error: a {width_um} um device needs fingers of at least 0.42 um")
@@ -267,9 +276,9 @@ class Plan(NamedTuple):
     booster_n_height: int
 
 
-def plan(units, stages):
+def plan(units, n_fingers, stages):
     p_height = max(fingers(unit.w_p)[1] for unit in units)
-    n_height = max(fingers(unit.w_n)[1] for unit in units)
+    n_height = max(fingers(unit.w_n, n_fingers)[1] for unit in units)
     booster_n_height = max(snap(stage.w_n) for stage in stages)
     booster_p_height = max(snap(stage.w_p) for stage in stages)
     vrail_tap = 300
@@ -288,15 +297,15 @@ def plan(units, stages):
                 n_height, p_height, booster_n_height)
 
 
-def column_a(unit, stages):
+def column_a(unit, n_fingers, stages):
     """x of the unit's net-a wire, from the unit's left edge."""
-    first_n = DEVICES + device_width(fingers(unit.w_n)[0], snap(unit.l_n))
+    first_n = DEVICES + device_width(n_fingers, snap(unit.l_n))
     first_p = DEVICES + device_width(fingers(unit.w_p)[0], snap(unit.l_p))
     booster = LEFT_CONTACT + sum(device_width(1, snap(stage.l_n)) + INVERTER_GAP for stage in stages) + 200
     return max(first_n, first_p, booster) + 400
 
 
-def draw_unit(canvas, x0, unit, stages, h, offset_a):
+def draw_unit(canvas, x0, unit, n_fingers, stages, h, offset_a):
     """One comparator; returns the x band of its t wire."""
     tap_vrail = (h.vrail_tap, h.vrail_tap + TAP_HEIGHT)
     tap_vss = (h.vss_tap, h.vss_tap + TAP_HEIGHT)
@@ -319,7 +328,7 @@ def draw_unit(canvas, x0, unit, stages, h, offset_a):
     right_gate = gates[-1] + length
 
     # First-stage NMOS, on vss
-    count, finger = fingers(unit.w_n)
+    count, finger = fingers(unit.w_n, n_fingers)
     length = snap(unit.l_n)
     n_bottom = h.n_top - h.n_height
     columns, gates, n_right = canvas.device(x0 + DEVICES, n_bottom, finger, count, length, alternate(count),
@@ -357,6 +366,9 @@ def draw_unit(canvas, x0, unit, stages, h, offset_a):
         width_p = snap(stage.w_p)
         canvas.device(x, h.booster_p - width_p, width_p, 1, length, ["drain", "source"],
                       gate_span, li_reach={"source": tap_vdd, "drain": pad_row})
+        if stage.lvt:
+            canvas.box("lvtn", gates[0] - 200, h.booster_n - 200, gates[0] + length + 200,
+                       h.booster_n + snap(stage.w_n) + 200)
         placed.insert(0, (columns[0], gates[0]))
         x = right + INVERTER_GAP
 
@@ -423,11 +435,11 @@ def implants(cell, h, length, pitch, count):
 
 def main():
     units = read_units()
-    models, stages = read_unit_devices()
+    models, n_fingers, stages = read_unit_devices()
     if "lvt" not in models["n"] or "lvt" in models["p"]:
         sys.exit("error: the floor plan draws an lvt first-stage NMOS and a standard first-stage PMOS only")
-    heights = plan(units, stages)
-    offset_a = max(column_a(unit, stages) for unit in units)
+    heights = plan(units, n_fingers, stages)
+    offset_a = max(column_a(unit, n_fingers, stages) for unit in units)
     pitch = offset_a + CONTACT + 75 + UNIT_SPACE
     length = pitch * len(units)
 
@@ -436,7 +448,8 @@ def main():
     canvas = Canvas(cell)
 
     # Units
-    t_wires = [draw_unit(canvas, index * pitch, unit, stages, heights, offset_a) for index, unit in enumerate(units)]
+    t_wires = [draw_unit(canvas, index * pitch, unit, n_fingers, stages, heights, offset_a)
+               for index, unit in enumerate(units)]
     a_wires = [(index * pitch + offset_a - 75, index * pitch + offset_a + CONTACT + 75) for index in range(len(units))]
 
     # Taps, wells and implants

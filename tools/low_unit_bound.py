@@ -86,7 +86,7 @@ def unit_parts():
             parts["nmos" if "nfet" in fields[5] else "pmos"].append(line)
         else:
             parts["booster"].append(line)
-    if len(parts["nmos"]) != 1 or len(parts["pmos"]) != 1 or not parts["booster"]:
+    if not parts["nmos"] or len(parts["pmos"]) != 1 or not parts["booster"]:
         raise SystemExit(f"error: unexpected device lines in {UNIT_FILE}")
     return params, parts
 

@@ -10,6 +10,11 @@ the unit's transition, which puts the width on the device that sets the
 unit's mismatch. The width ratio is then trimmed on the whole unit (booster
 included) until each transition lands on T_k at the design rail. Decks and
 logs go to build/unit_table/, and the sizing table is printed.
+
+With --refit the committed table is the start instead. Units 1 to
+--low-units may take another NMOS length at the same gate area, and every
+unit's PMOS is then trimmed back onto T_k. --write puts the result into
+spice/tiq_array.spice.
 """
 
 import argparse
@@ -26,12 +31,15 @@ LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 TEMP = {"tt": 27, "ss": -40, "ff": 125, "sf": 27, "fs": 27}
 
 UNITS = 31
+ARRAY = ROOT / "spice" / "tiq_array.spice"
 LSB = 0.01
 T0 = 0.39
 VOUT = 0.75          # booster trip point at tt, 1.8 V
 W_MIN = 0.42         # nfet_01v8_lvt has no model below this width
 W_MAX = 80.0
 GRID = 0.005
+BIN_EDGES = (0.18, 0.25, 0.5, 1.0)
+BIN_CLEARANCE = 0.010
 
 
 def diffusion(w):
@@ -161,6 +169,114 @@ def trim_ratios(args, rows):
     return transitions, currents
 
 
+# ---- Refit of the committed table -------------------------------------------
+
+def read_table():
+    """[w_n, l_n, w_p, l_p] of units 1 to 31 from the netlist."""
+    pattern = re.compile(r"^x(\d+)\s.*tiq_unit\s+w_n=([\d.]+)\s+l_n=([\d.]+)\s+w_p=([\d.]+)\s+l_p=([\d.]+)", re.M)
+    rows = {int(k): [float(v) for v in values] for k, *values in pattern.findall(ARRAY.read_text())}
+    if sorted(rows) != list(range(1, UNITS + 1)):
+        raise SystemExit(f"error: {ARRAY.name} does not hold units 1 to {UNITS}")
+    return [rows[k] for k in range(1, UNITS + 1)]
+
+
+def clear_of_bins(length):
+    """The length, moved up clear of any bin edge it sits on."""
+    for edge in BIN_EDGES:
+        if abs(length - edge) < BIN_CLEARANCE - 1e-6:
+            return round(math.ceil((edge + BIN_CLEARANCE) / GRID) * GRID, 3)
+    return length
+
+
+def set_pmos(row, strength, floor):
+    """PMOS of W/L = strength: the floor width and a longer device when weak, else a shorter one.
+
+    A length that lands near a bin edge moves up clear of it and widens to
+    keep the strength.
+    """
+    wn, ln, _, _ = row
+    length = max(0.15, math.floor(floor / strength / GRID + 1e-9) * GRID)
+    length = clear_of_bins(round(length, 3))
+    return [wn, ln, max(floor, round(strength * length / GRID) * GRID), length]
+
+
+def pmos_strength(row):
+    return row[2] / row[3]
+
+
+def bracket(args, rows, knobs, place, name):
+    """Bracketed search of each unit's knob until T_k lies within the tolerance.
+
+    place(row, knob) sizes the PMOS from the knob, and a larger knob makes it
+    stronger, which raises the transition. Returns the best rows found.
+    """
+    targets = [T0 + k * LSB for k in range(1, UNITS + 1)]
+    below, above, best = {}, {}, {}
+    for step in range(args.iterations):
+        for k, knob in knobs.items():
+            rows[k] = place(rows[k], knob)
+        transitions, _ = unit_sweep(args, rows, f"{name}{step}")
+        worst = 0.0
+        for k in knobs:
+            error = transitions[k] - targets[k]
+            if k not in best or abs(error) < abs(best[k][1]):
+                best[k] = (list(rows[k]), error)
+            worst = max(worst, abs(error))
+            if abs(error) < args.tolerance:
+                continue
+            (below if error < 0 else above)[k] = (knobs[k], error)
+            if k in below and k in above:
+                (low, low_error), (high, high_error) = below[k], above[k]
+                knobs[k] = low + (high - low) * low_error / (low_error - high_error)
+                if step % 3 == 2:
+                    knobs[k] = 0.5 * (low + high)
+            else:
+                knobs[k] -= math.copysign(0.4, error) if abs(error) > 0.005 else error / 0.03
+        print(f"# {name} pass {step}: worst transition error {worst * 1e3:.2f} mV")
+        if worst < args.tolerance:
+            break
+    for k in knobs:
+        rows[k] = best[k][0]
+    return {k: error for k, (_, error) in best.items()}
+
+
+def refit(args, rows, first):
+    """Trim each PMOS from unit first to 31 back onto T_k.
+
+    The strength W/L is searched first. A unit whose target falls in the step
+    between two PMOS length bins keeps the PMOS below the edge, where it
+    tracks its neighbours over the corners, and is trimmed on the NMOS width.
+    """
+    knobs = {k: math.log(pmos_strength(rows[k])) for k in range(first - 1, UNITS)}
+    errors = bracket(args, rows, knobs, lambda row, knob: set_pmos(row, math.exp(knob), args.wp_floor), "refit")
+    stuck = {k: -math.log(rows[k][0]) for k, error in errors.items()
+             if abs(error) >= 3 * args.tolerance and any(edge - 1.5 * BIN_CLEARANCE < rows[k][3] < edge
+                                                         for edge in BIN_EDGES)}
+    if stuck:
+        print(f"# units {', '.join(str(k + 1) for k in sorted(stuck))} trimmed on the NMOS width")
+        bracket(args, rows, stuck, lambda row, knob: [round(math.exp(-knob), 2), *row[1:]], "nmos")
+    return unit_sweep(args, rows, "refit")
+
+
+def write_table(rows):
+    """Replace the sizing lines and the dummies' sizes in the netlist."""
+    text = ARRAY.read_text()
+    for k, (wn, ln, wp, lp) in enumerate(rows, start=1):
+        line = (f"x{k:02d}  vh  vrail  vdd  vss  t{k:<3d} tiq_unit  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.3f} "
+                f"l_p={lp:.3f}  $ T = {T0 + k * LSB:.2f} V")
+        text, count = re.subn(rf"^x{k:02d}\s.*$", line, text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"error: {ARRAY.name} has {count} lines for unit {k}")
+    for name, (wn, ln, wp, lp), unit in (("xdummy_low", rows[0], 1), ("xdummy_high", rows[-1], UNITS)):
+        pattern = rf"^({name}\s+\S+\s+vrail\s+vdd\s+vss\s+\S+\s+tiq_unit)\s.*$"
+        line = f"\\1  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.3f} l_p={lp:.3f}  $ as unit {unit}"
+        text, count = re.subn(pattern, line, text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"error: {ARRAY.name} has {count} lines for {name}")
+    ARRAY.write_text(text)
+    print(f"# sizing table written to {ARRAY.relative_to(ROOT)}")
+
+
 # ---- Report -----------------------------------------------------------------
 
 def rail_slopes(args, rows):
@@ -172,11 +288,11 @@ def rail_slopes(args, rows):
 def print_table(rows, transitions, currents, slopes):
     print("* unit   wn      ln      wp      lp       area_n  area_p  T_k (V)   I (uA)   S_k")
     for k, ((wn, ln, wp, lp), t, i, s) in enumerate(zip(rows, transitions, currents, slopes), start=1):
-        print(f"* {k:4d}  {wn:6.2f}  {ln:5.3f}  {wp:6.2f}  {lp:5.3f}   {wn * ln:5.2f}   {wp * lp:5.2f}"
+        print(f"* {k:4d}  {wn:6.2f}  {ln:5.3f}  {wp:6.3f}  {lp:5.3f}   {wn * ln:5.2f}   {wp * lp:5.2f}"
               f"   {t:.4f}   {abs(i) * 1e6:6.2f}   {s:.3f}")
     print()
     for k, (wn, ln, wp, lp) in enumerate(rows, start=1):
-        print(f"x{k:02d}  vh  vrail  vdd  vss  t{k:<3d} tiq_unit  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.2f} l_p={lp:.3f}"
+        print(f"x{k:02d}  vh  vrail  vdd  vss  t{k:<3d} tiq_unit  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.3f} l_p={lp:.3f}"
               f"  $ T = {T0 + k * LSB:.2f} V")
 
 
@@ -193,12 +309,26 @@ def main():
     parser.add_argument("--step", type=float, default=0.0001)
     parser.add_argument("--iterations", type=int, default=6)
     parser.add_argument("--tolerance", type=float, default=0.0003)
+    parser.add_argument("--refit", action="store_true", help="start from the committed table")
+    parser.add_argument("--low-units", type=int, default=0, help="units given --ln-low, with --refit")
+    parser.add_argument("--ln-low", type=float, default=None, help="their NMOS length at the same gate area, um")
+    parser.add_argument("--first", type=int, default=1, help="first unit refitted, with --refit")
+    parser.add_argument("--write", action="store_true", help="write the table into tiq_array.spice")
     args = parser.parse_args()
 
-    gate, nmos, pmos = device_tables(args)
-    rows = first_cut(args, gate, nmos, pmos, length_sweep(args))
-    transitions, currents = trim_ratios(args, rows)
+    if args.refit:
+        rows = read_table()
+        for k in range(args.low_units):
+            wn, ln, wp, lp = rows[k]
+            rows[k] = [round(wn * ln / args.ln_low, 2), args.ln_low, wp, lp]
+        transitions, currents = refit(args, rows, args.first)
+    else:
+        gate, nmos, pmos = device_tables(args)
+        rows = first_cut(args, gate, nmos, pmos, length_sweep(args))
+        transitions, currents = trim_ratios(args, rows)
     print_table(rows, transitions, currents, rail_slopes(args, rows))
+    if args.write:
+        write_table(rows)
 
 
 if __name__ == "__main__":
