@@ -488,6 +488,14 @@ Trim step error down / up (mV)             4      1.1 / 1.5      3.5 / 4.2      
 Regulator supply, code 32, vh 0.35 V (uA)         521            530            555
 =========================================  =====  =============  =============  ============
 
+With the low units' change of section 2.8 as load, the ``signoff run`` of ``.ci/run`` on a clean clone gives, at
+tt, ss_cold and ff_hot: worst rail error 49.9, 80.6 and 65.6 mV, load regulation 30.9, 0.88 and 98.4 mV, least DC
+loop gain 9.4, 17.8 and 5.0 dB, least phase margin 47.8, 51.0 and 46.7 degrees, gate margin 221, 126 and 130 mV,
+start-up in 201, 288 and 153 ns to a level 24.5, 70.3 and 25.8 mV off, trim settling down / up 121 / 131,
+164 / 164 and 103 / 140 ns, step errors 1.1 / 1.5, 3.5 / 4.2 and 1.9 / 1.3 mV, and a supply of 521, 530 and
+554 uA at code 32; sigma at code 32 is 16.2 mV. The stability, start-up, gate margin and trim settling rows stay
+met.
+
 The rail error, load regulation, sigma, DC loop gain, start-up level and upward trim step rows are missed. The
 first three attempts show that, with the five-transistor OTA and this array as load, the DC gain that the error,
 load regulation and loop gain rows need cannot be had together with the phase margin, the trim settling time and
@@ -727,11 +735,19 @@ sine_sndr_ideal), at every corner. ``tests/test_adc_tran.py`` gives the known an
 differ nowhere, a shift of +5 codes on the bottom samples is found and named as the worst bottom sample, a sample
 outside the endpoints is left out and counted, and a garbled or short waveform file fails.
 
-The starting point is the table of architecture section 9, which judged all 32 samples against the line, on the
-circuits before section 2.8: 24 of 32 samples off at tt with a largest error of +6, bottom samples after a top
-one reading 5 to 7 against 0 to 3, and an SNDR estimate of 18.0 dB against 27.8 dB for the ideal quantiser; 23 of
-32 off at ss_cold, +11, bottom samples 8 to 11 against 0, 13.2 against 13.9 dB; 32 of 32 off at ff_hot, +5,
-20.2 against 27.4 dB. The post script, read with every sample judged, gives the same counts on those runs.
+The starting point is the table of architecture section 9 (Revision after the transistor sine), which judged all
+32 samples against the line, on the circuits before section 2.8:
+
+=======  ====================  ==================  =================================  ==========  =============
+Corner   Samples off the line  Largest code error  Bottom samples after a top sample  SNDR, est.  Ideal, est.
+=======  ====================  ==================  =================================  ==========  =============
+tt       24 of 32              +6                  read 5 to 7 against 0 to 3         18.0 dB     27.8 dB
+ss_cold  23 of 32              +11                 read 8 to 11 against 0             13.2 dB     13.9 dB
+ff_hot   32 of 32              +5                  2 to 3 high, as the static bow     20.2 dB     27.4 dB
+=======  ====================  ==================  =================================  ==========  =============
+
+The post script, with every sample judged, gives the same counts and largest errors at tt and ss_cold on those
+runs; ff_hot was not read that way.
 Judged within [T_1, T_31], the same circuits give the figures below (adc_tran at tt and ss_cold, 100 MS/s, from
 ``signoff sim signoff/tiq_adc.toml adc_tran --samples 0``, schematic blocks and extracted array, read with the
 present post script). At ss_cold 20 of the 32 samples lie outside the corner's endpoints (0.466 to 0.639 V), so
@@ -750,6 +766,22 @@ SNDR estimate, transistors / ideal (dB)        18.05 / 27.83           13.17 / 1
 Every bottom sample after a top one reads high at both corners: the low units do not fall back within one period
 after the input leaves the top of the span (section 2.6), and the line's T_1 comes from slow ramps that do not
 see that lag.
+
+On the committed circuits (section 2.8), the ``signoff run`` of ``.ci/run`` on a clean clone gives the figures
+below at every corner, with the ideal quantiser's estimate beside the transistors'.
+
+=============================================  ======================  ======================  ======================
+Figure (committed circuits, CI)                tt                      ss_cold                 ff_hot
+=============================================  ======================  ======================  ======================
+Samples judged / left out                      22 / 10                 12 / 20                 32 / 0
+Judged samples off the line                    17                      12                      32
+Largest error (codes)                          +4                      +10                     +5
+Worst bottom sample after a top one            0.4425 V, code 8 vs 4   0.4677 V, code 11 vs 1  0.3902 V, code 4 vs 2
+SNDR estimate, transistors / ideal (dB)        19.59 / 28.03           13.51 / 14.07           21.47 / 27.30
+=============================================  ======================  ======================  ======================
+
+At ff_hot every sample is judged and every one is off the line, most by the static bow of the transfer (INL
+3.74 LSB at the found code, array_dc), and the worst bottom sample reads only 2 codes high.
 
 2.8 Three attempts on the low units
 -----------------------------------
@@ -865,6 +897,20 @@ area the width and the current fall with length, attempt 2 gained nothing at tt,
 upper units' costs the dnl row at the corners. With the specified topology, a first-stage NMOS driven by the input
 itself, unit 1 therefore stays several periods slow at tt and about twenty at ss_cold, and the sndr and ramp rows
 at ss_cold that depend on it stay pending (section 3.1).
+
+The change costs little run time. unit_tran at tt took 144 s of CPU time before it timed units 2 to 12, 176 s
+with them, and 183 s on the committed array, and adc_tran at tt and 100 MS/s 1842 s on the circuits before the
+change and 1883 s on the committed ones (``signoff sim ... --corner tt --samples 0``, the five runs side by side on
+an otherwise idle machine). The ``.ci/run`` of the committed circuits on a clean clone took 2542 s and 268 CPU-min,
+against 4936 s and 477 CPU-min recorded in section 2.2, item 12; the adc_tran run of the circuits before the change
+took 31 min here against 49 to 62 min then, so most of that difference is the machine's, not the change's.
+
+One failure came with the change. ``tests/faults/copied_sizing_line.patch`` was made again on the new table, and
+the command that wrote it read its own first lines from the file it was writing, so they were lost. The first CI
+run of the change stopped in the faults check, which requires a planted bug to say in its first lines that it is
+a deliberate test bug. The lines are back, and the patched copy still reads DNL 1.0, 1.0 and 1.25 LSB with one
+missing code at tt, ss_cold and ff_hot (``signoff sim signoff/tiq_adc.toml array_dc --samples 0`` on a patched
+copy).
 
 3. Model and calibration logic
 ==============================

@@ -29,47 +29,56 @@ nothing there, and `signoff/pending` gives the reason.
 
 | Figure (bench)                                    | Limit      | tt      | ss_cold | ff_hot  | Status                 |
 |---------------------------------------------------|------------|---------|---------|---------|------------------------|
-| Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.41    | 1.97    | 3.56    | missed at ss_cold and ff_hot |
-| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.65    | 2.57    | 3.56    | missed at ss_cold and ff_hot |
-| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.05    | 0.05    | 0.05    | met                    |
+| Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.50    | 2.24    | 3.62    | missed at ss_cold and ff_hot |
+| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.32    | 1.93    | 3.62    | missed at ss_cold and ff_hot |
+| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.15    | 0.05    | 0.05    | met                    |
 | Calibration clocks (adc_tran)                     | 160        | 148     | 148     | 148     | met                    |
-| Trim code found (adc_tran)                        |            | 38      | 56      | 31      | no cal_err             |
-| Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.74    | 1.35    | 2.81    | met                    |
-| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 12.8 mV | 2.8 mV  | 40.7 mV | over the plan's budget at tt and ff_hot |
-| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.14    | 0.52    | 0.47    | met                    |
+| Trim code found (adc_tran)                        |            | 37      | 56      | 33      | no cal_err             |
+| Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.71    | 1.35    | 2.77    | met                    |
+| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 11.7 mV | 2.4 mV  | 39.0 mV | over the plan's budget at tt and ff_hot |
+| Sine samples off the endpoint line, of those judged (adc_tran) | recorded | 17 of 22 | 12 of 12 | 32 of 32 | 32 near-Nyquist samples |
+| Sine's largest code error (adc_tran)              | recorded   | +4      | +10     | +5      | bottom samples after a top one read high |
+| Sine SNDR estimate, transistors / ideal quantiser (adc_tran) | recorded | 19.6 / 28.0 dB | 13.5 / 14.1 dB | 21.5 / 27.3 dB | estimates from 32 samples |
+| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.08    | 0.54    | 0.56    | met                    |
 | Missing codes at the found code (array_dc)        | 0          | 0       | 0       | 0       | met                    |
-| INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.12    | 2.27    | 3.59    | missed at ss_cold and ff_hot |
-| Found trim code (array_dc)                        | 2 to 61    | 38      | 56      | 32      | met                    |
-| Mismatch samples free of missing codes at the output (array_dc) | 25 of 30   |         | 6       |         | missed, 0 in unit order |
-| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 47 to 63, 5 at 63 |  |                    |
-| Endpoint LSB at the found code (array_dc)         | recorded   | 9.74 mV | 6.57 mV | 16.17 mV |                        |
-| Near-Nyquist SNDR, model (model)                  | 27 dB      | 30.04   | 20.52   | 17.87   | missed at ss_cold and ff_hot |
-| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.071 | 0.330 | 0.074   | met at tt       |
-| Trim code found by the model (model)              | recorded   | 38      | 56      | 31      |                      |
-| Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.58    | 10.94   | 1.22    | missed at ss_cold      |
-| Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB (unit_tran) | recorded | 116 / 3.38 / 2.82 | 592 / 13.3 / 17.7 | 33 / 1.64 / 1.19 | slower direction, ns |
-| Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.30    | 0.35    | 0.31    | met                    |
-| Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 52.8    | 80.7     | 65.5     | missed                 |
-| Load regulation, worst code (regulator_dc)        | 1 mV       | 33.8    | 0.94     | 105.2    | missed at tt and ff_hot |
+| INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.10    | 2.21    | 3.74    | missed at ss_cold and ff_hot |
+| Found trim code (array_dc)                        | 2 to 61    | 38      | 56      | 34      | met                    |
+| Mismatch samples free of missing codes at the output (array_dc) | 25 of 30   |         | 4       |         | missed, 0 in unit order |
+| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 47 to 63, 3 at 63 |  |                    |
+| Endpoint LSB at the found code (array_dc)         | recorded   | 9.77 mV | 6.62 mV | 16.30 mV |                        |
+| Near-Nyquist SNDR, model (model)                  | 27 dB      | 30.16   | 22.39   | 17.46   | missed at ss_cold and ff_hot |
+| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.066 | 0.270 | 0.071   | met at tt       |
+| Trim code found by the model (model)              | recorded   | 37      | 56      | 33      |                      |
+| Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.21    | 9.08    | 1.09    | missed at ss_cold      |
+| Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB (unit_tran) | recorded | 94.6 / 2.94 / 2.48 | 495 / 11.2 / 15.8 | 26.1 / 1.49 / 1.12 | slower direction, ns |
+| Slowest of units 2 to 12 after a full-scale step, 1 LSB (unit_tran) | recorded | 34.7 | 169 | 10.4 | unit 2, ns |
+| Held vh's move after a full-scale step (th_tran)  | recorded   | 8.27 mV | 12.37 mV | 2.10 mV | kick_mv                |
+| Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.30    | 0.34    | 0.30    | met                    |
+| Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 49.9    | 80.6     | 65.6     | missed                 |
+| Load regulation, worst code (regulator_dc)        | 1 mV       | 30.9    | 0.88     | 98.4     | missed at tt and ff_hot |
 | Sigma of vrail at code 32, 30 samples (regulator_dc) | 3 mV    | 16.2    |          |          | missed                 |
-| DC loop gain, least (regulator_ac)                | 52 dB      | 8.6     | 17.6     | 4.7      | missed                 |
-| Phase margin, least (regulator_ac)                | 45 deg     | 47.8    | 51.0     | 46.5     | met                    |
-| Gate margin (regulator_ac)                        | 100 mV     | 210     | 125      | 130      | met                    |
-| Start-up time (regulator_startup)                 | 1000 ns    | 201     | 288      | 152      | met, to 4 mV of the operating point |
-| Start-up level error (regulator_startup)          | 4 mV       | 25.2    | 70.4     | 24.5     | missed                 |
+| DC loop gain, least (regulator_ac)                | 52 dB      | 9.4     | 17.8     | 5.0      | missed                 |
+| Phase margin, least (regulator_ac)                | 45 deg     | 47.8    | 51.0     | 46.7     | met                    |
+| Gate margin (regulator_ac)                        | 100 mV     | 221     | 126      | 130      | met                    |
+| Start-up time (regulator_startup)                 | 1000 ns    | 201     | 288      | 153      | met, to 4 mV of the operating point |
+| Start-up level error (regulator_startup)          | 4 mV       | 24.5    | 70.3     | 25.8     | missed                 |
 | Trim settling down / up (regulator_trim)          | 200 ns     | 121 / 131 | 164 / 164 | 103 / 140 | met             |
 | Trim step error down / up (regulator_trim)        | 4 mV       | 1.1 / 1.5 | 3.5 / 4.2 | 1.9 / 1.3 | up missed at ss_cold  |
-| Regulator supply, code 32 (regulator_dc)          |             | 521 uA  | 530 uA   | 555 uA   | bleed 350 uA           |
+| Regulator supply, code 32 (regulator_dc)          |             | 521 uA  | 530 uA   | 554 uA   | bleed 350 uA           |
 | Failed checks of the logic bench (logic_sim)      | 0          | 0       |         |         | met, no corner         |
 | Unknown outputs after reset (logic_sim)           | 0          | 0       |         |         | met, no corner         |
 | Route DRC violations, stock flow (logic_flow)     | 0          | 0       |         |         | met, no corner         |
 | Worst slack, slow / fast Liberty (logic_flow)     | 0 ns       | 0.839 / 0.233 |   |         | met, no corner         |
 
 The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 82 mV, because
-the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.500 and 1.496 V with an ideal
-rail, unit_dc). The cost is INL at ss_cold and ff_hot, slow low units at ss_cold and poor matching (design notes,
-sections 2.3 and 2.4). The drawn array passes its own sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and
-extraction, SIGNOFF PASS). The crossing corners are reported in "tiq_adc crossing corners".
+the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.499 and 1.504 V with an ideal
+rail, `make bound` on the committed unit). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
+sections 2.3 and 2.4). The low units decide slowly after a full-scale step, 45 ns at tt and 219 ns at ss_cold for
+unit 1 at 1 LSB, because their first-stage NMOS sees the input itself and works in weak inversion; "tiq_adc
+datasheet", section 3.4, gives that large-signal limit in periods, and the design notes, sections 2.6 to 2.8, the
+bound and the three attempts that shortened it by about 1.2 times. The drawn array passes its own sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and
+extraction, SIGNOFF PASS). The crossing corners are reported in "tiq_adc crossing corners", from runs made before
+the low units' change and the lumped string ends.
 
 ## 2. Ports
 
