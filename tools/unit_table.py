@@ -258,13 +258,18 @@ def refit(args, rows, first):
     return unit_sweep(args, rows, "refit")
 
 
+def table_line(k, row):
+    """Unit k's line of the sizing table, as the netlist holds it."""
+    wn, ln, wp, lp = row
+    return (f"x{k:02d}  vh  vrail  vdd  vss  t{k:<3d} tiq_unit  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.3f} "
+            f"l_p={lp:.3f}  $ T = {T0 + k * LSB:.2f} V")
+
+
 def write_table(rows):
     """Replace the sizing lines and the dummies' sizes in the netlist."""
     text = ARRAY.read_text()
-    for k, (wn, ln, wp, lp) in enumerate(rows, start=1):
-        line = (f"x{k:02d}  vh  vrail  vdd  vss  t{k:<3d} tiq_unit  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.3f} "
-                f"l_p={lp:.3f}  $ T = {T0 + k * LSB:.2f} V")
-        text, count = re.subn(rf"^x{k:02d}\s.*$", line, text, flags=re.M)
+    for k, row in enumerate(rows, start=1):
+        text, count = re.subn(rf"^x{k:02d}\s.*$", table_line(k, row), text, flags=re.M)
         if count != 1:
             raise SystemExit(f"error: {ARRAY.name} has {count} lines for unit {k}")
     for name, (wn, ln, wp, lp), unit in (("xdummy_low", rows[0], 1), ("xdummy_high", rows[-1], UNITS)):
@@ -291,9 +296,8 @@ def print_table(rows, transitions, currents, slopes):
         print(f"* {k:4d}  {wn:6.2f}  {ln:5.3f}  {wp:6.3f}  {lp:5.3f}   {wn * ln:5.2f}   {wp * lp:5.2f}"
               f"   {t:.4f}   {abs(i) * 1e6:6.2f}   {s:.3f}")
     print()
-    for k, (wn, ln, wp, lp) in enumerate(rows, start=1):
-        print(f"x{k:02d}  vh  vrail  vdd  vss  t{k:<3d} tiq_unit  w_n={wn:<6.2f} l_n={ln:.3f}  w_p={wp:<6.3f} l_p={lp:.3f}"
-              f"  $ T = {T0 + k * LSB:.2f} V")
+    for k, row in enumerate(rows, start=1):
+        print(table_line(k, row))
 
 
 def main():
