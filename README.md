@@ -72,9 +72,9 @@ nothing there, and `signoff/pending` gives the reason.
 
 The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 82 mV, because
 the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.499 and 1.504 V with an ideal
-rail, `make bound` on the committed unit). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
+rail, `make bound`, schematic unit on an ideal rail). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
 sections 2.3 and 2.4). The low units decide slowly after a full-scale step, 45 ns at tt and 219 ns at ss_cold for
-unit 1 at 1 LSB, because their first-stage NMOS sees the input itself and works in weak inversion; "tiq_adc
+unit 1 at 1 LSB (unit_tran, extracted array, the CI run above), because their first-stage NMOS sees the input itself and works in weak inversion; "tiq_adc
 datasheet", section 3.4, gives that large-signal limit in periods, and the design notes, sections 2.6 to 2.8, the
 bound and the three attempts that shortened it by about 1.2 times. The drawn array passes its own sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and
 extraction, SIGNOFF PASS). The crossing corners are reported in "tiq_adc crossing corners", from runs made before
