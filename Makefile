@@ -9,7 +9,7 @@ CORNERS ?= tt,ss_cold,ff_hot
 
 include mk/logic.mk
 
-.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners bound crossings crossing-runs \
+.PHONY: all deps build layout layout-png generated-check sim test check sign-off corners bound three-corner crossings crossing-runs \
 	plots clean
 
 all: build
@@ -51,6 +51,11 @@ sign-off:
 # Block benches at every corner, outside CI
 corners:
 	$(SIGNOFF) sim signoff/tiq_adc.toml th_tran unit_dc unit_tran regulator_trim logic_tran --corner $(CORNERS)
+
+# Three-corner fit of the array against unit 16's corner rails (about 15 min on 7 cores), outside CI; prints the
+# fitted table and the least INL for each candidate of unit 16, and leaves the committed table as it is
+three-corner:
+	$(PYTHON) tools/three_corner.py --valley --jobs 7
 
 # Decision-time bound of the low units at tt, ss_cold and ff_hot, outside CI
 bound:

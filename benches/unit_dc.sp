@@ -225,6 +225,15 @@ let tt[28] = tt29
 let tt[29] = tt30
 let tt[30] = tt31
 let step_err_trim_mv = 1e3*vecmax(abs(tt[1,30] - tt[0,29] - 0.01))
+* INL and DNL against the endpoint line through T_1 and T_31 at this rail
+let lsb_trim = (tt31 - tt01)/30
+let kk = vector(31)
+let inl_trim_lsb = vecmax(abs(tt - tt01 - kk*lsb_trim))/lsb_trim
+let dnl_trim_lsb = vecmax(abs(tt[1,30] - tt[0,29] - lsb_trim))/lsb_trim
+let lsb_trim_mv = 1e3*lsb_trim
+echo "inl_trim_lsb = $&inl_trim_lsb"
+echo "dnl_trim_lsb = $&dnl_trim_lsb"
+echo "lsb_trim_mv = $&lsb_trim_mv"
 let gain_err_trim_lsb = (tt31 - tt01)/0.01 - 30
 let t16_trim = tt16
 let i_rail_peak_trim = -1e6*vecmin(i(vrail))

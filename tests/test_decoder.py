@@ -11,6 +11,7 @@ import pytest
 from tiq import decoder
 from tiq.measure import LSB, MeasureError, decoded_linearity
 
+from conftest import listed_miss
 from test_measure import IDEAL, majority_codes
 
 SPICE = Path(__file__).resolve().parents[1] / "spice"
@@ -58,6 +59,27 @@ def test_swapped_pair_through_the_netlists(converter):
     result = decoded_linearity(levels, converter.codes, 0.0002)
     assert result["missing_codes"] == 0
     assert result["narrowest_code_lsb"] == pytest.approx(0.1, rel=0.01)
+
+
+def pattern(high_units):
+    """Thermometer with the listed units (1 to 31) high."""
+    state = np.zeros(31, dtype=bool)
+    state[[unit - 1 for unit in high_units]] = True
+    return state
+
+
+# Units 17 and 18 switch below 15 and 16 (Design review, R18): 16 units high.
+@listed_miss("decoder_swap_15_16_17_18")
+def test_two_unit_swap_reads_near_its_count(converter):
+    code = converter.codes(states(pattern([*range(1, 15), 17, 18])))[0]
+    assert abs(code - 16) <= 2
+
+
+# Units 14 to 16 switch below 12 and 13 (Design review, W2): 14 units high.
+@listed_miss("decoder_swap_12_13_14_16")
+def test_three_unit_swap_reads_near_its_count(converter):
+    code = converter.codes(states(pattern([*range(1, 12), 14, 15, 16])))[0]
+    assert abs(code - 14) <= 2
 
 
 # ---------------------------------------------------------------------------

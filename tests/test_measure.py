@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from tiq.measure import (LSB, MeasureError, code_linearity, code_transition, code_widths, decoded_linearity,
-                         ramp_errors, rising_crossing, sweep_events, units_out_of_order, worst)
+                         output_steps, ramp_errors, rising_crossing, sweep_events, step_events, units_out_of_order,
+                         worst)
 
 IDEAL = 0.39 + LSB * np.arange(1, 32)
 
@@ -163,6 +164,31 @@ def test_bubble_in_a_sweep_reaches_the_decoder():
     assert len(events) == 33
     widths = code_widths(sweep[0], sweep[-1], initial, events, majority_codes)
     assert code_linearity(widths, sweep[0], RESOLUTION)["missing_codes"] == 0
+
+
+def test_output_steps_of_a_clean_ramp():
+    initial, events = step_events(IDEAL)
+    assert output_steps(initial, events, majority_codes) == {"largest_jump_codes": 1, "falling_steps": 0}
+
+
+def test_output_steps_of_two_units_passed_over():
+    # Units 21 and 22 switch just above unit 24. The three-input majority model
+    # reads 20, 20, 30 and 24 as units 23, 24, 21 and 22 switch.
+    levels = IDEAL.copy()
+    levels[20] = levels[23] + 0.001
+    levels[21] = levels[23] + 0.002
+    initial, events = step_events(levels)
+    assert output_steps(initial, events, majority_codes) == {"largest_jump_codes": 10, "falling_steps": 1}
+
+
+def test_output_steps_count_a_step_down():
+    # Units 15 to 17 drop back over 0.60 to 0.61 V: the majority model climbs
+    # to 31 and falls to 21 when the bubble opens.
+    sweep = np.linspace(0.35, 0.75, 2001)
+    waves = np.array([np.where(sweep > level, 1.8, 0.0) for level in IDEAL])
+    waves[14:17, (sweep > 0.60) & (sweep < 0.61)] = 0.0
+    initial, events = sweep_events(sweep, waves, 0.9)
+    assert output_steps(initial, events, majority_codes) == {"largest_jump_codes": 10, "falling_steps": 1}
 
 
 def test_end_code_never_reached():

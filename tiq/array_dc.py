@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from tiq.decoder import converter_decoder
-from tiq.measure import (REFERENCE, UNITS, MeasureError, code_linearity, code_widths, print_figures, rising_crossing,
-                         sweep_events, units_out_of_order)
+from tiq.measure import (REFERENCE, UNITS, MeasureError, code_linearity, code_widths, output_steps, print_figures,
+                         rising_crossing, sweep_events, units_out_of_order)
 
 RAMP_START = 2e-6
 RAMP = (0.20, 0.95, 75e-6)
@@ -204,7 +204,8 @@ def output_linearity(table, half, decode):
     initial, events = sweep_events(sweep, waves, half)
     resolution = float(np.max(np.diff(sweep)))
     widths = code_widths(float(sweep[0]), float(sweep[-1]), initial, events, decode)
-    return code_linearity(widths, float(sweep[0]), resolution) | {"resolution_v": resolution}
+    return (code_linearity(widths, float(sweep[0]), resolution) | output_steps(initial, events, decode)
+            | {"resolution_v": resolution})
 
 
 def figures(folder, half, log, decode=None, sample=False):
@@ -232,6 +233,8 @@ def figures(folder, half, log, decode=None, sample=False):
         "missing_codes": calibrated["missing_codes"],
         "no_missing": int(calibrated["no_missing"] and not pinned),
         "narrowest_code_lsb": calibrated["narrowest_code_lsb"],
+        "largest_jump_codes": calibrated["largest_jump_codes"],
+        "falling_steps": calibrated["falling_steps"],
         "units_out_of_order": units_out_of_order(levels_after),
         "sweep_resolution_mv": calibrated["resolution_v"] * 1e3,
         "endpoint_lsb_mv": calibrated["lsb_v"] * 1e3,

@@ -102,13 +102,8 @@ def step_events(levels):
     return np.zeros(UNITS, dtype=bool), sorted((float(level), unit) for unit, level in enumerate(levels))
 
 
-def code_widths(start, stop, initial, events, decode):
-    """Input span between start and stop over which the decoder outputs each code 0 to 31."""
-    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
-        raise MeasureError("the sweep's ends are not two finite inputs in rising order")
-    positions = [position for position, _ in events]
-    if positions and (positions[0] < start or positions[-1] > stop):
-        raise MeasureError("a transition lies outside the sweep")
+def output_codes(initial, events, decode):
+    """Code that the decoder outputs from the sweep's start and after each event, in input order."""
     states = np.empty((len(events) + 1, UNITS), dtype=bool)
     states[0] = initial
     for index, (_, unit) in enumerate(events, start=1):
@@ -117,8 +112,25 @@ def code_widths(start, stop, initial, events, decode):
     codes = np.asarray(decode(states))
     if codes.shape != (len(states),) or np.any((codes < 0) | (codes > UNITS)):
         raise MeasureError("the decoder gave a code outside 0 to 31")
+    return codes
+
+
+def code_widths(start, stop, initial, events, decode):
+    """Input span between start and stop over which the decoder outputs each code 0 to 31."""
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasureError("the sweep's ends are not two finite inputs in rising order")
+    positions = [position for position, _ in events]
+    if positions and (positions[0] < start or positions[-1] > stop):
+        raise MeasureError("a transition lies outside the sweep")
+    codes = output_codes(initial, events, decode)
     spans = np.diff([start, *positions, stop])
     return np.bincount(codes, weights=spans, minlength=UNITS + 1)
+
+
+def output_steps(initial, events, decode):
+    """Largest jump between successive output codes over a rising sweep, and the number of steps down."""
+    steps = np.diff(output_codes(initial, events, decode).astype(int))
+    return {"largest_jump_codes": int(np.max(np.abs(steps), initial=0)), "falling_steps": int(np.sum(steps < 0))}
 
 
 def code_linearity(widths, start, resolution):

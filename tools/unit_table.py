@@ -265,11 +265,11 @@ def table_line(k, row):
             f"l_p={lp:.3f}  $ T = {T0 + k * LSB:.2f} V")
 
 
-def write_table(rows):
-    """Replace the sizing lines and the dummies' sizes in the netlist."""
+def write_table(rows, lines=None):
+    """Replace the sizing lines (table_line's, unless given) and the dummies' sizes in the netlist."""
     text = ARRAY.read_text()
-    for k, row in enumerate(rows, start=1):
-        text, count = re.subn(rf"^x{k:02d}\s.*$", table_line(k, row), text, flags=re.M)
+    for k, line in enumerate(lines or [table_line(k, row) for k, row in enumerate(rows, start=1)], start=1):
+        text, count = re.subn(rf"^x{k:02d}\s.*$", line, text, flags=re.M)
         if count != 1:
             raise SystemExit(f"error: {ARRAY.name} has {count} lines for unit {k}")
     for name, (wn, ln, wp, lp), unit in (("xdummy_low", rows[0], 1), ("xdummy_high", rows[-1], UNITS)):
