@@ -345,6 +345,70 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      - missed at ss_cold, ff_hot
+   * - inl_ideal_rail, INL on an ideal rail that puts unit 16 at 0.55 V (unit_dc)
+     - recorded
+     - 0.08
+     - 2.41
+     - 3.70
+     - extracted
+     - CI
+     - beside inl
+   * - dnl_ideal_rail, DNL in unit order on that rail (unit_dc)
+     - recorded
+     - 0.08
+     - 0.54
+     - 0.48
+     - extracted
+     - CI
+     -
+   * - ideal_rail, that rail, V (unit_dc)
+     - recorded
+     - 1.4710
+     - 1.4993
+     - 1.5047
+     - extracted
+     - CI
+     -
+   * - array_current, largest array current on that rail, uA (unit_dc)
+     - recorded
+     - 307
+     - 44
+     - 1133
+     - extracted
+     - CI
+     - vh from 0.2 to 0.9 V
+   * - output_jump, largest jump of the output code over the ramp, codes (array_dc)
+     - recorded
+     - 1
+     - 1
+     - 1
+     - extracted
+     - CI
+     -
+   * - falling_steps, steps down of the output code over the ramp (array_dc)
+     - recorded
+     - 0
+     - 0
+     - 0
+     - extracted
+     - CI
+     -
+   * - output_jump_mismatch, the same over 30 samples, codes (array_dc)
+     - recorded
+     - 
+     - 1 to 3
+     - 
+     - extracted
+     - CI
+     - 3 in 7 samples
+   * - falling_steps_mismatch, the same over 30 samples (array_dc)
+     - recorded
+     - 
+     - 0
+     - 
+     - extracted
+     - CI
+     - every sample
    * - offset_before, midscale offset at code 32 (array_dc)
      - recorded
      - -0.70
@@ -811,7 +875,9 @@ Item                        Figures and cause
 ==========================  ===============================================================================
 ramp                        2.24 LSB at ss_cold and 3.62 LSB at ff_hot. The low units decide too slowly
                             after the step to the main ramp's start at ss_cold (section 3.4), and the INL
-                            at the found code is 3.74 LSB at ff_hot.
+                            at the found code is 3.74 LSB at ff_hot. A table fitted at three corners
+                            straightens it only with unit 16's rails beyond the regulator's reach, or with
+                            slower units (design notes, section 2.9).
 sndr                        22.4 dB at ss_cold and 17.5 dB at ff_hot on the model, for the ramp row's
                             cause.
 mismatch_yield              4 of 30 samples free of missing codes at the decoder's output at ss_cold. The

@@ -622,6 +622,16 @@ its narrowest code is 0.90 LSB wide.
    LSB wide. The search ends at codes 47 to 63, at 63 in samples 9, 17, 18, 25 and 26, which count as not free.
    The DNL at the decoder's output is 1.00 to 3.38 LSB.
 
+4. array_dc now also records, along the threshold ramp at the found code, the largest jump between successive
+   output codes and the number of steps down (``tiq.measure.output_steps``, with known-answer tests on the
+   majority model). In the ``signoff run`` of ``.ci/run`` on a clean clone of the committed array (extracted,
+   samples with each unit's NMOS as two draws, section 2.8) the nominal array steps one code at a time at every
+   corner. Over the 30 samples at ss_cold the largest jump is 3 codes in 7 samples, 2 in 15 and 1 in 8, and no
+   sample steps down; 4 of 30 are free of missing codes, and the search ends at codes 47 to 63, at 63 in samples
+   17, 18 and 25. No sample reads a jump like the 14 codes of Design review R18, whose swap the decoder's tests now
+   drive directly: units 1 to 14, 17 and 18 high read 30, and units 1 to 11 and 14 to 16 high read 31
+   (``tests/test_decoder.py``, listed misses until the output path is mended).
+
 2.6 Speed of the low units
 --------------------------
 
@@ -911,6 +921,114 @@ run of the change stopped in the faults check, which requires a planted bug to s
 a deliberate test bug. The lines are back, and the patched copy still reads DNL 1.0, 1.0 and 1.25 LSB with one
 missing code at tt, ss_cold and ff_hot (``signoff sim signoff/tiq_adc.toml array_dc --samples 0`` on a patched
 copy).
+
+2.9 Sizing at three corners
+---------------------------
+
+Architecture section 8 asks for the table to be sized at tt, ss_cold and ff_hot at once, with unit 16's corner
+rails in the valley where the other units can follow it, inside the trim with the regulator's corner error and
+mismatch to spare, every first-stage gate at least about 0.5 um2, and the low units' structure and speed kept.
+``tools/three_corner.py`` does this fit. It simulates every unit whole (booster included, the NMOS as two fingers on
+one drain) on an ideal rail. Each unit gets candidates on a grid of lengths (NMOS 0.15 to 1.2 um, PMOS 0.15 to
+1.6 um, all at least 10 nm from the kit's bin edges) and, above the low units, of the current that the held device
+carries at tt (5 and 13 uA); each candidate's other width is trimmed by secant steps until its transition lies
+within 0.3 mV of T_k at tt on 1.4707 V. The transition is read where node a crosses the booster's trip (the level
+that puts t at vdd / 2, from a deck of the booster alone), so 0.5 mV steps of vh keep it exact; on the committed
+table this reading gives the same INL as a 0.1 mV sweep of t (2.40 and 3.69 LSB at ss_cold and ff_hot). Each
+candidate's transition is then read at three rails a corner and fitted as a quadratic. A candidate of unit 16
+fixes the rails that hold it at 0.55 V at ss_cold and ff_hot; for each such pair the candidates of units 1 and 31
+give the endpoint lines, and every other unit keeps the candidate nearest them. Unit 16's own distance from the
+lines counts, since the calibration holds it at 0.55 V, and its four neighbours each side are aimed at a part of
+that distance falling linearly away from it, so that its step is spread (DNL). A round at 20 nm round the chosen
+lengths follows. ``make three-corner`` runs it with ``--valley``, about 15 min on seven cores, and prints the least
+worst INL for every candidate of unit 16 against its rails; ``--check`` reports the committed table.
+
+The figures below name their source: "ideal rail" is the script's own decks on the schematic unit, "extracted" is
+``signoff sim signoff/tiq_adc.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` with the array drawn by ``make
+layout`` and extracted, the regulator as schematic. Figures of the committed table come from the ``.ci/run`` on a clean clone of the committed circuits: on an
+ideal rail (unit_dc, extracted array) unit 16 needs 1.4710, 1.4993 and 1.5047 V, the INL there is 0.08, 2.41 and
+3.70 LSB and the DNL 0.08, 0.54 and 0.48 LSB, and the array draws at most 307, 44 and 1,133 uA, against INL 0.10,
+2.21 and 3.74 LSB with the regulator at the found code (array_dc). unit_dc's new rows cost about 240 s of CPU
+time over the three corners.
+
+**The valley.** With the low units' NMOS free in length (0.15 to 0.3 um, 13 um wide), the search over the screened
+grid gives, on an ideal rail (``tools/three_corner.py --valley``):
+
+=====================  =====================  ==============================  ===========================
+ss_cold rail (V)       ff_hot rail (V)        Unit 16, NMOS / PMOS (um)        Least worst INL (LSB)
+=====================  =====================  ==============================  ===========================
+1.4803                 1.4975                 13 / 0.15, 10.77 / 0.20           3.39
+1.4892                 1.4445                 13 / 0.165, 11.63 / 0.22          2.65
+1.4986                 1.4550                 7.01 / 0.20, 2.65 / 0.20          2.05
+1.5048                 1.4276                 7.01 / 0.20, 4.47 / 0.22          1.37
+1.5092                 1.4182                 6.47 / 0.22, 4.28 / 0.22          1.05
+1.5122                 1.4016                 13 / 0.22, 12.73 / 0.22           0.78
+1.5259                 1.3872                 4.88 / 0.30, 3.90 / 0.22          0.35
+1.5322                 1.3699                 12.69 / 0.30, 15.90 / 0.22        0.28
+1.5408                 1.3652                 11.36 / 0.40, 10.14 / 0.20        0.31
+=====================  =====================  ==============================  ===========================
+
+A straight table (within 0.35 LSB) needs unit 16 at about 1.53 V at ss_cold and 1.37 to 1.39 V at ff_hot, a
+spread of about 150 mV. The committed regulator's corner error leaves code 63 at about 1.53 V at ss_cold and code 0
+at 1.37 to 1.41 V at ff_hot, depending on vh (section 2.3's table), so that pair lies at or beyond both ends of the reach with
+nothing left for the regulator's sigma of 16.2 mV (about four trim codes). The valley of architecture section 8
+(1.50 and 1.40 V, 1.48 and 1.44 V) was found with every unit's lengths free. The screened grid points to the top of the span:
+at ss_cold the PMOS of the upper units sits near threshold on rail - T_k, so T_31 can reach the endpoint line only
+with a high rail, while at ff_hot the same PMOS is strong and needs a low one.
+
+**Three fits on the transistors.** All with every first-stage gate at least 0.5 um2 and the fit's rails held at
+most 1.51 V at ss_cold and at least 1.41 V at ff_hot.
+
+1. Fit 1, the low units' NMOS kept at 13 um by 0.3 um. Searched over the screened grid, no table inside that reach
+   comes within 2.4 LSB (2.41 LSB with rails of 1.509 and 1.418 V, 3.42 LSB at 1.499 and 1.455 V, ideal rail):
+   the low units' corner shift is the 0.3 um NMOS's, and the units that track it put unit 16's rails near 1.54
+   and 1.37 V. This fit was not carried to the transistors.
+
+2. Fit 2, the low units' NMOS 0.15 to 0.2 um at 13 um, the upper units at 5 or 13 uA (``--least-current 0``). Rails
+   1.5094 and 1.4190 V, ideal-rail INL 0.97 and 1.03 LSB, DNL 0.68 and 0.60 LSB. Extracted: array_dc INL 0.09,
+   0.84 and 1.34 LSB and DNL 0.03, 0.69 and 0.61 LSB at the found codes 36, 58 and 7, DRC and LVS clean (``signoff
+   run signoff/tiq_array.toml``, array 146.7 x 48.4 um, PMOS up to 33 um wide). But unit_tran gives
+   decision_time 5.31, 38.7 and 1.68 ns, unit 16 at 1 LSB 3.20, 20.8 and 1.24 ns, and unit 1's slower direction at
+   1 LSB after a full-scale step 31.7, 279 and 8.26 ns, the slowest of units 2 to 12 (unit 2) 25.6, 275 and
+   5.58 ns, against 2.21, 9.08 and 1.09; 1.69, 5.97 and 0.94; 45.0, 219 and 13.4; 34.7, 169 and 10.4 ns on the
+   committed table. Unit 16 carries 5.6 uA at tt.
+
+3. Fit 3, fit 2 with the units above 12 at 7 uA or more at tt (the script's defaults). Rails 1.5078
+   and 1.4217 V. Ideal rail (unit_dc): rail 1.4710, 1.5080 and 1.4212 V, INL 0.03, 1.09 and 1.09 LSB, DNL 0.03,
+   0.66 and 0.61 LSB, largest array current 106, 16 and 451 uA. Extracted: array_dc INL 0.14, 0.92 and 1.51 LSB,
+   DNL 0.04, 0.72 and 0.61 LSB, found codes 37, 58 and 9, endpoint LSB 9.97, 5.82 and 18.0 mV; unit_tran
+   decision_time 3.78, 28.3 and 1.22 ns, unit 16 at 1 LSB 2.44, 15.6 and 1.01 ns, unit 31 at 1 LSB 3.30, 14.3 and
+   1.45 ns (against 1.60, 9.14 and 0.75), unit 1 at 1 LSB 31.4, 284 and 8.17 ns, unit 2 25.4, 278 and 5.51 ns.
+   The array is 145.4 x 48.4 um (``make layout``); its DRC and LVS were not run.
+
+Neither fit 2 nor fit 3 is committed. Both straighten the transfer (INL at ff_hot from 3.74 to 1.3 to 1.5 LSB with
+the regulator), but both lose the decision_time row at tt, met now at 2.21 ns against 3.0 ns, and slow the low units
+at ss_cold by 27 to 64 % against the 10 % that the low units' speed allows. Two causes act together. The gate-area
+floor and the longer PMOS (0.2 to 0.24 um, where the kit's pfet carries about a sixth of its current per micron
+at 0.15 um: unit 16 needs 10.8 um at 0.2 um for the 17 uA that 1.67 um carries at 0.15 um) put 8 to 33 um of PMOS
+drain on node a where the committed table has 1.7 to 7.5 um, at the same or less current. And the short NMOS that lets the low units track the upper ones carries less current per micron at
+ss_cold than the 0.3 um one. The search also leaves unit 16's found code at 58 at ss_cold, five codes from the top,
+about one sigma of the regulator's mismatch, so samples would pin there. No mismatch samples were run on fits 2
+and 3, and adc_tran was started on fit 2 and stopped before it ended.
+
+A straight table that keeps the decision times therefore needs rails that the regulator does not reach: its corner
+error (about -80 mV at ss_cold at code 63, +19 to +62 mV at ff_hot at code 0) must come down before the array can take the valley of the
+table above, and that is the regulator's work. Until then the committed table stays, and inl (stretch), ramp at
+ff_hot and sndr at ff_hot stay pending with this analysis. The fit costs about 15 min on seven cores and runs
+outside CI.
+
+Failures met on the way:
+
+1. The first fit drew each corner's line through unit 16 with a free LSB. The INL row's line passes through T_1 and
+   T_31, so a table on that line could lie 4 LSB off the row's (ideal rail 4.13 and 3.87 LSB, DNL 2.25 and
+   1.19 LSB at ss_cold and ff_hot). The search now takes its lines from the candidates of units 1 and 31.
+2. With the lines right, the least worst INL left unit 16 alone about 1 LSB from its neighbours, with DNL 0.93 and
+   1.05 LSB on an ideal rail. Its neighbours are now aimed part of the way towards it (``--taper``), which gave DNL
+   0.68 and 0.60 LSB at the same worst INL.
+3. The INL line added to unit_dc first read a vector of an earlier analysis, which ngspice no longer saw, and the
+   run printed no INL row. The deck now makes its own index vector.
+4. The valley listing stopped on a candidate of unit 16 whose rail lies outside the swept rails, and a 10 min
+   screening was lost. Such candidates are now skipped, and the screened grid is kept for ``--reuse``.
 
 3. Model and calibration logic
 ==============================

@@ -42,6 +42,9 @@ nothing there, and `signoff/pending` gives the reason.
 | DNL at the found code (array_dc)                  | 0.9 LSB    | 0.08    | 0.54    | 0.56    | met                    |
 | Missing codes at the found code (array_dc)        | 0          | 0       | 0       | 0       | met                    |
 | INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.10    | 2.21    | 3.74    | missed at ss_cold and ff_hot |
+| INL on an ideal rail at unit 16's rail (unit_dc)  | recorded   | 0.08    | 2.41    | 3.70    | rails 1.471 / 1.499 / 1.505 V |
+| Array current, largest on that rail (unit_dc)     | recorded   | 307 uA  | 44 uA   | 1133 uA | vh from 0.2 to 0.9 V   |
+| Largest jump of the output code (array_dc)        | recorded   | 1       | 1       | 1       | no step down; 1 to 3 codes over 30 samples at ss_cold |
 | Found trim code (array_dc)                        | 2 to 61    | 38      | 56      | 34      | met                    |
 | Mismatch samples free of missing codes at the output (array_dc) | 25 of 30   |         | 4       |         | missed, 0 in unit order |
 | Found code over 30 mismatch samples (array_dc)    | recorded   |         | 47 to 63, 3 at 63 |  |                    |
@@ -73,7 +76,10 @@ nothing there, and `signoff/pending` gives the reason.
 The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 82 mV, because
 the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.499 and 1.504 V with an ideal
 rail, `make bound`, schematic unit on an ideal rail). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
-sections 2.3 and 2.4). The low units decide slowly after a full-scale step, 45 ns at tt and 219 ns at ss_cold for
+sections 2.3 and 2.4). A table fitted at the three corners at once (`make three-corner`, design notes, section 2.9)
+straightens the transfer only with unit 16's corner rails beyond the regulator's reach, or, inside that reach, with
+slower units (unit 16 at 3.78 ns at tt against the 3.0 ns of decision_time, extracted array, `signoff sim`), so it is
+not committed. The low units decide slowly after a full-scale step, 45 ns at tt and 219 ns at ss_cold for
 unit 1 at 1 LSB (unit_tran, extracted array, the CI run above), because their first-stage NMOS sees the input itself and works in weak inversion; "tiq_adc
 datasheet", section 3.4, gives that large-signal limit in periods, and the design notes, sections 2.6 to 2.8, the
 bound and the three attempts that shortened it by about 1.2 times. The drawn array passes its own sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and
@@ -112,11 +118,13 @@ Two commands do all the work on a fresh machine:
 | `make test` | Builds, checks the generated netlists against their committed copies, runs the measurement tests and the RTL testbench, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 
 `make layout` draws the comparator array into build/layout/tiq_array.gds from the sizing table, and `make build`
-runs it. `make layout-png` renders doc/tiq_array_layout.png. `.ci/run` installs what these use and calls `make test`. `make corners` runs the block benches that no row uses
-(th_tran, unit_dc, unit_tran, regulator_trim, logic_tran) at tt, ss_cold and ff_hot. `make crossings` runs each
+runs it. `make layout-png` renders doc/tiq_array_layout.png. `.ci/run` installs what these use and calls `make test`. `make corners` runs five block benches alone, without the
+rest of the sign-off (th_tran, unit_dc, unit_tran, regulator_trim, logic_tran), at tt, ss_cold and ff_hot. `make crossings` runs each
 block's shortest bench once at the eight crossing corners of crossings/tiq_adc_crossings.toml, outside CI, with
 `CROSSINGS_JOBS` simulations at a time (two by default, about 90 min), and `python3 tools/crossings_table.py`
-prints the table of "tiq_adc crossing corners" from its outputs. `make plots` runs array_dc and the model bench at
+prints the table of "tiq_adc crossing corners" from its outputs. `make three-corner` runs the array's three-corner fit
+(`tools/three_corner.py`, about 15 min on seven cores, outside CI) and prints its table and the least INL against
+unit 16's corner rails; it leaves the committed table as it is. `make plots` runs array_dc and the model bench at
 the three corners and adc_tran at tt into build/plots, outside CI, and draws the plots of the datasheet into doc/.
 
 ## 4. Layout of the repository
