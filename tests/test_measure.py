@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from tiq.measure import (LSB, MeasureError, code_linearity, code_transition, code_widths, decoded_linearity,
-                         output_steps, ramp_errors, rising_crossing, sweep_events, step_events, units_out_of_order,
-                         worst)
+                         output_codes, output_steps, ramp_errors, rising_crossing, sweep_events, step_events,
+                         units_out_of_order, worst)
 
 IDEAL = 0.39 + LSB * np.arange(1, 32)
 
@@ -168,7 +168,7 @@ def test_bubble_in_a_sweep_reaches_the_decoder():
 
 def test_output_steps_of_a_clean_ramp():
     initial, events = step_events(IDEAL)
-    assert output_steps(initial, events, majority_codes) == {"largest_jump_codes": 1, "falling_steps": 0}
+    assert output_steps(output_codes(initial, events, majority_codes)) == {"largest_jump_codes": 1, "falling_steps": 0}
 
 
 def test_output_steps_of_two_units_passed_over():
@@ -178,7 +178,7 @@ def test_output_steps_of_two_units_passed_over():
     levels[20] = levels[23] + 0.001
     levels[21] = levels[23] + 0.002
     initial, events = step_events(levels)
-    assert output_steps(initial, events, majority_codes) == {"largest_jump_codes": 10, "falling_steps": 1}
+    assert output_steps(output_codes(initial, events, majority_codes)) == {"largest_jump_codes": 10, "falling_steps": 1}
 
 
 def test_output_steps_count_a_step_down():
@@ -188,7 +188,7 @@ def test_output_steps_count_a_step_down():
     waves = np.array([np.where(sweep > level, 1.8, 0.0) for level in IDEAL])
     waves[14:17, (sweep > 0.60) & (sweep < 0.61)] = 0.0
     initial, events = sweep_events(sweep, waves, 0.9)
-    assert output_steps(initial, events, majority_codes) == {"largest_jump_codes": 10, "falling_steps": 1}
+    assert output_steps(output_codes(initial, events, majority_codes)) == {"largest_jump_codes": 10, "falling_steps": 1}
 
 
 def test_end_code_never_reached():

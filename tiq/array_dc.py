@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from tiq.decoder import converter_decoder
-from tiq.measure import (REFERENCE, UNITS, MeasureError, code_linearity, code_widths, output_steps, print_figures,
-                         rising_crossing, sweep_events, units_out_of_order)
+from tiq.measure import (REFERENCE, UNITS, MeasureError, code_linearity, output_codes, output_steps, print_figures,
+                         rising_crossing, sweep_events, units_out_of_order, widths_of_codes)
 
 RAMP_START = 2e-6
 RAMP = (0.20, 0.95, 75e-6)
@@ -203,9 +203,9 @@ def output_linearity(table, half, decode):
     waves = np.array([table[f"t{k}"] for k in range(1, UNITS + 1)])
     initial, events = sweep_events(sweep, waves, half)
     resolution = float(np.max(np.diff(sweep)))
-    widths = code_widths(float(sweep[0]), float(sweep[-1]), initial, events, decode)
-    return (code_linearity(widths, float(sweep[0]), resolution) | output_steps(initial, events, decode)
-            | {"resolution_v": resolution})
+    codes = output_codes(initial, events, decode)
+    widths = widths_of_codes(float(sweep[0]), float(sweep[-1]), events, codes)
+    return code_linearity(widths, float(sweep[0]), resolution) | output_steps(codes) | {"resolution_v": resolution}
 
 
 def figures(folder, half, log, decode=None, sample=False):

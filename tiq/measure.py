@@ -117,19 +117,23 @@ def output_codes(initial, events, decode):
 
 def code_widths(start, stop, initial, events, decode):
     """Input span between start and stop over which the decoder outputs each code 0 to 31."""
+    return widths_of_codes(start, stop, events, output_codes(initial, events, decode))
+
+
+def widths_of_codes(start, stop, events, codes):
+    """code_widths for the codes that output_codes gave on the same events."""
     if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
         raise MeasureError("the sweep's ends are not two finite inputs in rising order")
     positions = [position for position, _ in events]
     if positions and (positions[0] < start or positions[-1] > stop):
         raise MeasureError("a transition lies outside the sweep")
-    codes = output_codes(initial, events, decode)
     spans = np.diff([start, *positions, stop])
     return np.bincount(codes, weights=spans, minlength=UNITS + 1)
 
 
-def output_steps(initial, events, decode):
+def output_steps(codes):
     """Largest jump between successive output codes over a rising sweep, and the number of steps down."""
-    steps = np.diff(output_codes(initial, events, decode).astype(int))
+    steps = np.diff(np.asarray(codes).astype(int))
     return {"largest_jump_codes": int(np.max(np.abs(steps), initial=0)), "falling_steps": int(np.sum(steps < 0))}
 
 

@@ -262,15 +262,11 @@ def trim(args, runner, candidates, name, step=0.0005, tolerance=None):
             if math.isfinite(errors[i]):
                 move = max(-0.7, min(0.7, -errors[i] / slope))
             else:
-                # no transition inside the window: step towards the target from the side it lies on
-                move = 0.7 if (runner_side(c) < 0) == (c.held == "n") else -0.7
+                # no transition inside the window: taken as below target, so the trimmed
+                # device moves the way that raises T_k (a wider PMOS, a narrower NMOS)
+                move = 0.7 if c.held == "n" else -0.7
             low, high = (WP_MIN, WP_MAX) if c.held == "n" else (WN_MIN, WN_MAX_TRIM)
             c.set_trimmed(min(high, max(low, math.exp(knob + move))))
-
-
-def runner_side(c):
-    """Sign of the last transition's distance from target; an unknown one counts as below."""
-    return c.tt - target(c.k) if math.isfinite(c.tt) else -1.0
 
 
 def snap_widths(c):
@@ -307,20 +303,23 @@ def rail_for_mid(coefficients, rails):
     return min(inside, key=lambda r: abs(r - np.mean(rails))) if inside else math.nan
 
 
-def search(args, pool):
+def search(args, pool, reach=None):
     """Unit 16's candidate and each unit's candidate that leave the least INL at ss_cold and ff_hot.
 
     Each candidate of unit 16 fixes the rails that put T_16 at 0.55 V at
-    ss_cold and ff_hot; rails above --ss-max or below --ff-min leave too little
-    trim for the regulator's corner error and mismatch, and are not taken. On
+    ss_cold and ff_hot; rails above the reach's ss_cold limit or below its
+    ff_hot limit (--ss-max and --ff-min unless given) leave too little trim
+    for the regulator's corner error and mismatch, and are not taken. On
     those rails every candidate's transition is read from its curve. Each
     pair of candidates for units 1 and 31 gives the endpoint line at both
     corners. The calibration holds unit 16 at 0.55 V, so its own distance from
     the line counts, and its neighbours within --taper units are aimed at a
     part of that distance that falls linearly with their distance from it,
     which spreads unit 16's step over them (DNL). Every other unit keeps its
-    candidate nearest both aims, in endpoint LSBs of each corner.
+    candidate nearest both aims, in endpoint LSBs of each corner. Returns
+    None when no candidate of unit 16 lies inside the reach.
     """
+    ss_max, ff_min = reach or (args.ss_max, args.ff_min)
     others = [c for k in range(2, UNITS) if k != MID for c in pool[k]]
     units = np.array([c.k for c in others])
     starts = np.flatnonzero(np.r_[True, units[1:] != units[:-1]])
@@ -329,7 +328,7 @@ def search(args, pool):
     best = None
     for mid in pool[MID]:
         rails = {corner: rail_for_mid(mid.corner[corner], RAILS[corner]) for corner in RAILS}
-        if not (rails["ss_cold"] <= args.ss_max and rails["ff_hot"] >= args.ff_min):
+        if not (rails["ss_cold"] <= ss_max and rails["ff_hot"] >= ff_min):
             continue
         at = {corner: lambda cands, corner=corner: np.array([np.polyval(c.corner[corner], rails[corner])
                                                                for c in cands]) for corner in RAILS}
@@ -356,8 +355,6 @@ def search(args, pool):
                 for start, stop in zip(starts, stops):
                     picks[others[start].k] = others[start + int(np.argmin(cost[j, start:stop]))]
                 best = (float(worst[j]), rails, picks)
-    if best is None:
-        raise SystemExit("error: no candidate of unit 16 puts its corner rails inside the trim's reach")
     return best
 
 
@@ -470,6 +467,12 @@ def screen(args, runner, pool, name):
             raise SystemExit(f"error: unit {k} has no legal candidate")
 
 
+def inside_reach(result):
+    if result is None:
+        raise SystemExit("error: no candidate of unit 16 puts its corner rails inside the trim's reach")
+    return result
+
+
 def report_search(name, result):
     worst, rails, picks = result
     inl = corner_inl(rails, picks)
@@ -483,20 +486,17 @@ def report_search(name, result):
 
 def valley(args, pool):
     """Best worst INL for each candidate of unit 16, against its corner rails, with no limit on them."""
-    limits = (args.ss_max, args.ff_min)
-    args.ss_max, args.ff_min = 9.0, 0.0
     print("* unit 16's corner rails (V) and the least worst INL (LSB) that the other units then allow")
     rows = []
     for mid in pool[MID]:
-        rails = {corner: rail_for_mid(mid.corner[corner], RAILS[corner]) for corner in RAILS}
-        if not all(math.isfinite(rail) for rail in rails.values()):
-            continue
-        worst, rails, _ = search(args, {**pool, MID: [mid]})
-        rows.append((rails["ss_cold"], rails["ff_hot"], worst, mid))
+        # a candidate whose rail lies outside the swept rails has none, and gives no result
+        result = search(args, {**pool, MID: [mid]}, reach=(math.inf, -math.inf))
+        if result is not None:
+            worst, rails, _ = result
+            rows.append((rails["ss_cold"], rails["ff_hot"], worst, mid))
     for ss, ff, worst, mid in sorted(rows, key=lambda row: row[0]):
         print(f"*   ss_cold {ss:.4f}  ff_hot {ff:.4f}  worst {worst:5.2f}   unit 16 w_n {mid.wn:5.2f} l_n {mid.ln:.3f} "
               f"w_p {mid.wp:6.3f} l_p {mid.lp:.3f}")
-    args.ss_max, args.ff_min = limits
 
 
 def fit(args, runner):
@@ -514,7 +514,7 @@ def fit(args, runner):
         pool[k] = [c for c in pool[k] if c.current >= args.least_current]
     if args.valley:
         valley(args, pool)
-    result = search(args, pool)
+    result = inside_reach(search(args, pool))
     report_search("grid", result)
 
     for round_ in range(args.rounds):
@@ -530,12 +530,13 @@ def fit(args, runner):
                     wn = min(WN_MAX_TRIM, max(c.wn, args.area_min / ln))
                     new = Candidate(k, ln, lp, "n", round(wn / 0.01) * 0.01, c.wp * lp / c.lp)
                 else:
-                    new = Candidate(k, ln, lp, "p", c.wn * ln / c.ln, round(max(c.wp, args.area_min / lp) / GRID) * GRID)
+                    wp = round(max(c.wp, args.area_min / lp) / GRID) * GRID
+                    new = Candidate(k, ln, lp, "p", c.wn * ln / c.ln, wp)
                 extra.setdefault(k, []).append(new)
         screen(args, runner, extra, f"fine{round_}")
         for k, cands in extra.items():
             pool[k] = pool[k] + cands
-        result = search(args, pool)
+        result = inside_reach(search(args, pool))
         report_search(f"round {round_}", result)
 
     final = [result[2][k] for k in range(1, UNITS + 1)]
