@@ -941,7 +941,8 @@ give the endpoint lines, and every other unit keeps the candidate nearest them. 
 lines counts, since the calibration holds it at 0.55 V, and its four neighbours each side are aimed at a part of
 that distance falling linearly away from it, so that its step is spread (DNL). A round at 20 nm round the chosen
 lengths follows. ``make three-corner`` runs it with ``--valley``, about 15 min on seven cores, and prints the least
-worst INL for every candidate of unit 16 against its rails; ``--check`` reports the committed table.
+worst INL for every candidate of unit 16 against its rails (with the defaults' current floor and taper; the
+valley below was printed without them, and with them the straight end reads 0.33 to 0.36 LSB at the same rails); ``--check`` reports the committed table.
 
 The figures below name their source: "ideal rail" is the script's own decks on the schematic unit, "extracted" is
 ``signoff sim signoff/tiq_adc.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`` with the array drawn by ``make
@@ -952,7 +953,9 @@ ideal rail (unit_dc, extracted array) unit 16 needs 1.4710, 1.4993 and 1.5047 V,
 time over the three corners.
 
 **The valley.** With the low units' NMOS free in length (0.15 to 0.3 um, 13 um wide), the search over the screened
-grid gives, on an ideal rail (``tools/three_corner.py --valley``):
+grid gives, on an ideal rail (``tools/three_corner.py --valley --least-current 0 --taper 1e-9 --rounds 0``, that is
+with no current floor and no taper, as the search was first run; with ``--reuse`` on the same grid it prints these
+rows again):
 
 =====================  =====================  ==============================  ===========================
 ss_cold rail (V)       ff_hot rail (V)        Unit 16, NMOS / PMOS (um)        Least worst INL (LSB)
