@@ -1,4 +1,4 @@
-* adc_tran: power-up, calibration, slow ramps and a 64-sample ramp
+* adc_tran: power-up, calibration, a slow ramp across T_16 and a 64-sample ramp
 * ---------------------------------------------------------------------------
 * adc_tran.sp  Whole converter at transistor level
 * ---------------------------------------------------------------------------
@@ -19,20 +19,16 @@
 .param trelease   = {tclock + 10*period + period/4}
 .param tsample    = {tclock + 162*period + period/2 + edge/2}
 
-* Slow ramps across T_1, T_16 and T_31, the main ramp, then a near-Nyquist
-* sine for the power figure. T_1 and T_31 move with the endpoint LSB, from
-* about 7 mV at ss_cold to 16 mV at ff_hot, and a straight transfer with a
-* 17 mV LSB puts T_1 at 0.295 V. At ss_cold the low units read T_1 up to
-* 40 mV late. The outer ramps therefore run 2.5 mV a sample, the low one from
-* 0.26 to 0.50 V and the high one from 0.60 to 0.88 V. Each part starts with
-* samples held at its first level, so a code that is still settling from the
-* step before is not read as a transition. The main ramp follows a 0.53 V
-* step down from the high ramp, after which the low units at ss_cold take six
-* samples to read code 0 again, so it waits ten.
-.param slow       = 2.5m     fine       = 1m
-.param low_start  = 0.26     low_count  = 96
+* A fine slow ramp across T_16 gives the midscale transition as the converter
+* reads it. The endpoints of the ramp row's line come from the static transfer
+* at the found code, which tiq/adc_tran.py runs after this deck. The main ramp
+* follows ten samples at the top of the span and a 0.53 V step down, after
+* which the low units at ss_cold take six samples to read code 0 again, so it
+* waits ten. Each part starts with samples held at its first level, so a code
+* that is still settling from the step before is not read as a transition.
+.param fine       = 1m
 .param mid_start  = 0.535    mid_count  = 30
-.param high_start = 0.60     high_count = 112
+.param top_level  = 0.88     top_count  = 10
 .param ramp_start = 0.35     ramp_step  = {0.4/63}
 .param settle     = 4        ramp_settle = 10
 * The sine gives the power and the rail ripple, which the specification
@@ -40,10 +36,9 @@
 * ramp's last sample has been read.
 .param sine_count = 32       sine_cycles = 15
 .param sine_run   = {fclk_mhz < 100.5 ? 1 : 0}
-.param n_low      = {settle}
-.param n_mid      = {n_low + low_count + 1 + settle}
-.param n_high     = {n_mid + mid_count + 1 + settle}
-.param n_ramp     = {n_high + high_count + 1 + ramp_settle}
+.param n_mid      = {settle}
+.param n_top      = {n_mid + mid_count + 1}
+.param n_ramp     = {n_top + top_count + ramp_settle}
 .param n_last     = {n_ramp + 63}
 .param n_sine     = {n_last + 1 + settle}
 .param n_end      = {sine_run > 0.5 ? n_sine + sine_count : n_last + 1}
@@ -62,23 +57,20 @@ vreference vref_source 0 0.55
 rreference vref_source vref 100
 ibias     ibias 0 10u
 
-* The input changes a tenth of a period after a sampling edge, so the next
-* track phase settles onto the new level. The sine sits on top of the last
-* ramp level and starts after the settle samples.
+* A level changes within a fifth of a period after a sampling edge, so the
+* next track phase settles onto it. The main ramp is one straight segment from
+* its first sample to its last, so the input moves through every track phase.
+* The sine sits on top of the last level and starts after the settle samples.
 vinput    vin_ramp 0 pwl(
-+ 0                                            {low_start}
-+ {tsample + n_low*period}                     {low_start}
-+ {tsample + (n_low + low_count)*period}       {low_start + low_count*slow}
-+ {tsample + (n_low + low_count + 0.2)*period} {mid_start}
-+ {tsample + n_mid*period}                     {mid_start}
-+ {tsample + (n_mid + mid_count)*period}       {mid_start + mid_count*fine}
-+ {tsample + (n_mid + mid_count + 0.2)*period} {high_start}
-+ {tsample + n_high*period}                    {high_start}
-+ {tsample + (n_high + high_count)*period}     {high_start + high_count*slow}
-+ {tsample + (n_high + high_count + 0.2)*period} {ramp_start}
-+ {tsample + n_ramp*period}                    {ramp_start}
-+ {tsample + n_last*period}                    {ramp_start + 63*ramp_step}
-+ {tsample + (n_last + 0.2)*period}            0.55
++ 0                                              {mid_start}
++ {tsample + n_mid*period}                       {mid_start}
++ {tsample + (n_mid + mid_count)*period}         {mid_start + mid_count*fine}
++ {tsample + (n_mid + mid_count + 0.2)*period}   {top_level}
++ {tsample + (n_ramp - ramp_settle - 1)*period}  {top_level}
++ {tsample + (n_ramp - ramp_settle - 0.8)*period} {ramp_start}
++ {tsample + n_ramp*period}                      {ramp_start}
++ {tsample + n_last*period}                      {ramp_start + 63*ramp_step}
++ {tsample + (n_last + 0.2)*period}              0.55
 + )
 vsine     vin_source vin_ramp sin(0 0.16 {sine_cycles/(sine_count*period)} {tsample + n_sine*period - period/4})
 rinput    vin_source vin 50
@@ -103,8 +95,7 @@ cload6 cal_err 0 10f
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) vsupply#branch v(xdut.vrail)
 .option klu bypass=1
 * The largest step is 5 ns rather than the print step, which cuts the power-up.
-* It does not keep every code: at ff_hot it reads T_31 one slow-ramp step
-* higher than a 1 ns step does (design notes, section 2.2).
+* It does not keep every code reading of a 1 ns step (design notes, section 2.2).
 .tran 1n {tstop} 0 5n
 
 * The analysis runs once, from the control block, and quit stops batch mode

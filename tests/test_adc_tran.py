@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiq import adc_tran
+from tiq import adc_tran, array_dc
 from tiq.measure import LSB, MeasureError, print_figures
 from tiq.spectrum import sndr_db
 
@@ -15,8 +15,9 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 10e-9
 VDD = 1.8
 IDEAL = 0.39 + LSB * np.arange(1, 32)
-LOW_START = 0.26
-LOW_SAMPLES = 97
+ENDS = (IDEAL[0], IDEAL[-1])
+FINE_SAMPLES = 31
+TOP_SAMPLES = 10
 RAMP_SAMPLES = 64
 SETTLE = 4
 RAMP_SETTLE = 10
@@ -24,18 +25,17 @@ SINE_SAMPLES = 32
 
 
 def schedule(sine_amplitude=0.16):
-    """Sample inputs as the bench orders them: three slow ramps, the main ramp and the sine, each after settle samples."""
+    """Sample inputs as the bench orders them: the fine ramp, the top, the main ramp and the sine, each after settle samples."""
     sine = 0.55 + sine_amplitude * np.sin(2 * np.pi * 15 / SINE_SAMPLES * (np.arange(SINE_SAMPLES + 2) + 0.25))
-    parts = [np.full(SETTLE, LOW_START), LOW_START + 0.0025 * np.arange(LOW_SAMPLES), np.full(SETTLE, 0.535),
-             0.535 + 0.001 * np.arange(31),
-             np.full(SETTLE, 0.60), 0.60 + 0.0025 * np.arange(113), np.full(RAMP_SETTLE, 0.35),
-             0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES), np.full(SETTLE, 0.55), sine]
+    parts = [np.full(SETTLE, 0.535), 0.535 + 0.001 * np.arange(FINE_SAMPLES), np.full(TOP_SAMPLES, 0.88),
+             np.full(RAMP_SETTLE, 0.35), 0.35 + 0.4 / (RAMP_SAMPLES - 1) * np.arange(RAMP_SAMPLES),
+             np.full(SETTLE, 0.55), sine]
     return np.concatenate(parts)
 
 
 def main_ramp():
     """Indices of the main ramp's samples in the schedule."""
-    first = 3 * SETTLE + RAMP_SETTLE + LOW_SAMPLES + 31 + 113
+    first = SETTLE + FINE_SAMPLES + TOP_SAMPLES + RAMP_SETTLE
     return slice(first, first + RAMP_SAMPLES)
 
 
@@ -46,11 +46,11 @@ def sine_part():
 
 
 def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0, sine_amplitude=0.16, cut=0,
-                    sine_shift=None):
+                    sine_shift=None, ramp_levels=None):
     """An ideal converter's pins, on a 0.1 ns grid, with its code latency in periods.
 
-    ramp_shift moves the codes of the main ramp only. Shifted slow ramps would
-    lose their endpoint transitions, and the ramp error would then be NaN.
+    ramp_shift moves the codes of the main ramp only, and ramp_levels, where
+    given, quantises the main ramp alone, as a converter whose units lag on it.
     sine_shift = {index: codes} moves the codes of the sine's samples by index, 0 to 31.
     """
     start = 1.0e-6
@@ -72,6 +72,8 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0,
     order = np.argsort(knots)
     vin = np.interp(time, knots[order], values[order], left=inputs[0])
     codes = np.searchsorted(levels, inputs, side="right")
+    if ramp_levels is not None:
+        codes[main_ramp()] = np.sum(inputs[main_ramp(), None] >= np.asarray(ramp_levels)[None, :], axis=1)
     codes[main_ramp()] = np.minimum(codes[main_ramp()] + ramp_shift, 31)
     for index, shift in (sine_shift or {}).items():
         codes[sine_part().start + index] = np.clip(codes[sine_part().start + index] + shift, 0, 31)
@@ -91,15 +93,15 @@ def write_waveforms(path, levels=IDEAL, latency=2, done_clock=148, ramp_shift=0,
         np.savetxt(stream, np.column_stack([time, *columns]), fmt="%.9g")
 
 
+def run_figures(tmp_path, ends=ENDS, sine=True, **options):
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS, **options)
+    return adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS), ends, sine=sine)
+
+
 def test_ideal_converter(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS)
-    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    # The outer ramps step 2.5 mV, so each endpoint is known to 1.25 mV, and an
-    # ideal converter reads at most 0.125 LSB of ramp error at a 10 mV LSB.
-    assert result["ramp_error_lsb"] <= 0.125
+    result = run_figures(tmp_path)
+    assert result["ramp_error_lsb"] == 0
     assert result["mid_error_lsb"] <= 0.051
-    assert result["t1_v"] == pytest.approx(0.40, abs=0.0013)
-    assert result["t31_v"] == pytest.approx(0.70, abs=0.0013)
     assert result["cal_clocks"] == 148
     assert result["trim_code"] == 41
     assert result["period_ns"] == pytest.approx(10.0, abs=0.01)
@@ -109,48 +111,63 @@ def test_ideal_converter(tmp_path):
     assert result["vrail_ramp_span_mv"] == pytest.approx(4.0, abs=0.1)
 
 
-def test_wide_transfer_keeps_its_endpoints(tmp_path):
+def test_wide_transfer_on_its_own_line(tmp_path):
     wide = 0.278 + 0.017 * np.arange(1, 32)
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, levels=wide)
-    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    # A 17 mV LSB puts T_1 at 0.295 V, inside the low slow ramp
-    assert result["t1_v"] == pytest.approx(0.295, abs=0.0013)
-    assert result["t31_v"] == pytest.approx(0.805, abs=0.0013)
-    assert result["ramp_error_lsb"] <= 0.1
+    result = run_figures(tmp_path, ends=(wide[0], wide[-1]), levels=wide)
+    assert result["ramp_error_lsb"] == 0
+    # The same codes against a 10 mV line through 0.40 and 0.70 V lie far off it
+    assert run_figures(tmp_path, levels=wide)["ramp_error_lsb"] > 3
+
+
+def test_late_low_units_on_the_ramp(tmp_path):
+    # Units 1 and 2 switch 15 and 11 mV late on the main ramp alone, so the
+    # static line holds. The sample at 0.41349 V still reads code 0, 1.349 LSB
+    # past T_1, and the one at 0.41984 V reads code 1, 0.984 LSB short of code 2.
+    late = IDEAL.copy()
+    late[0] += 0.015
+    late[1] += 0.011
+    result = run_figures(tmp_path, ramp_levels=late)
+    assert result["ramp_error_lsb"] == pytest.approx(1.3492, abs=1e-3)
+    assert result["ramp_worst_input_v"] == pytest.approx(0.35 + 10 * 0.4 / 63, abs=1e-6)
+    # With unit 1 alone late by 13 mV, the sample at 0.40714 V reads code 0
+    late[0], late[1] = IDEAL[0] + 0.013, IDEAL[1]
+    assert run_figures(tmp_path, ramp_levels=late)["ramp_error_lsb"] == pytest.approx(0.7143, abs=1e-3)
 
 
 def test_power_needs_a_full_scale_sine(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, sine_amplitude=0.05)
     with pytest.raises(MeasureError):
-        adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+        run_figures(tmp_path, sine_amplitude=0.05)
 
 
 def test_run_that_ends_early(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, cut=20)
     with pytest.raises(MeasureError):
-        adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+        run_figures(tmp_path, cut=20)
 
 
 def test_wrong_latency_is_seen(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, latency=3)
-    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
-    # A period late moves the main ramp by 6.35 mV and each endpoint by 2.5 mV
-    assert result["ramp_error_lsb"] > 0.38
+    # A period late, the sample at 0.42619 V (3.619 on the line) reads code 2,
+    # the code of the sample before it
+    result = run_figures(tmp_path, latency=3)
+    assert result["ramp_error_lsb"] == pytest.approx(0.619, abs=1e-3)
 
 
 def test_midscale_offset_and_clock_count(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, levels=IDEAL + 0.007, done_clock=161)
-    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    result = run_figures(tmp_path, ends=tuple(np.array(ENDS) + 0.007), levels=IDEAL + 0.007, done_clock=161)
     assert result["mid_error_lsb"] == pytest.approx(0.7, abs=0.06)
     assert result["cal_clocks"] == 161
-    assert result["ramp_error_lsb"] <= 0.1
+    assert result["ramp_error_lsb"] == 0
 
 
 def test_off_by_one_converter(tmp_path):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, ramp_shift=1)
-    result = adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+    result = run_figures(tmp_path, ramp_shift=1)
     assert np.isfinite(result["ramp_error_lsb"])
     assert result["ramp_error_lsb"] > 0.9
+
+
+def test_no_endpoints_give_no_ramp_error(tmp_path, capsys):
+    result = run_figures(tmp_path, ends=(np.nan, 0.70))
+    assert np.isnan(result["ramp_error_lsb"])
+    assert "no endpoint line" in capsys.readouterr().out
 
 
 def test_missing_and_garbled_files(tmp_path):
@@ -159,19 +176,26 @@ def test_missing_and_garbled_files(tmp_path):
     shutil.copy(CASES / "adc_tran_truncated.dat", tmp_path / adc_tran.WAVEFORMS)
     with pytest.raises(MeasureError):
         adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS)
-    assert adc_tran.main(tmp_path) == 1
+    with pytest.raises(MeasureError):
+        adc_tran.report(tmp_path)
+
+
+def test_main_needs_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert adc_tran.main() == 1
+    assert "needs SIGNOFF_DIR" in capsys.readouterr().out
 
 
 def test_run_without_the_sine(tmp_path):
     # At a clock rate other than 100 MS/s the bench ends after the main ramp
     write_waveforms(tmp_path / adc_tran.WAVEFORMS, cut=SETTLE + SINE_SAMPLES + 2)
     waves = adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS)
-    result = adc_tran.figures(waves, sine=False)
-    assert result["ramp_error_lsb"] <= 0.125
+    result = adc_tran.figures(waves, ENDS, sine=False)
+    assert result["ramp_error_lsb"] == 0
     assert result["cal_clocks"] == 148
     assert "power_mw" not in result and "vrail_ripple_mv" not in result
     with pytest.raises(MeasureError):
-        adc_tran.figures(waves)
+        adc_tran.figures(waves, ENDS)
 
 
 @pytest.mark.parametrize("rate, expected", [("100", True), ("125", False)])
@@ -187,8 +211,7 @@ def test_sine_follows_the_clock_rate(monkeypatch, rate, expected):
 # The near-Nyquist sine against the endpoint line
 # ---------------------------------------------------------------------------
 
-# Transitions on the midpoints of the outer slow ramps' steps, where the run
-# reads T_1 and T_31 exactly, so the endpoint line is this quantiser itself.
+# Transitions on their own endpoint line, which is then this quantiser itself
 EXACT = IDEAL + 0.00125
 # T_1 = 0.45125 V and T_31 = 0.65125 V: some of the sine's samples lie outside.
 NARROW = 0.45125 + 0.2 / 30 * np.arange(31)
@@ -212,17 +235,14 @@ def bottom_after_top(levels):
     return np.flatnonzero((inputs >= first) & (inputs < first + third) & (previous > first + 2 * third))
 
 
-def sine_run(tmp_path, **options):
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, **options)
-    return adc_tran.figures(adc_tran.read_waveforms(tmp_path / adc_tran.WAVEFORMS))
+def sine_run(tmp_path, levels=EXACT, **options):
+    return run_figures(tmp_path, ends=(levels[0], levels[-1]), levels=levels, **options)
 
 
 def test_ideal_quantiser_is_on_the_line(tmp_path):
     result = sine_run(tmp_path, levels=EXACT)
     inputs = sine_schedule()[1]
     judged = int(np.sum((inputs >= EXACT[0]) & (inputs <= EXACT[-1])))
-    assert result["t1_v"] == pytest.approx(EXACT[0], abs=1e-6)
-    assert result["t31_v"] == pytest.approx(EXACT[-1], abs=1e-6)
     assert 0 < judged < SINE_SAMPLES
     assert result["sine_judged"] == judged
     assert result["sine_left_out"] == SINE_SAMPLES - judged
@@ -271,8 +291,6 @@ def test_samples_outside_the_endpoints_are_left_out(tmp_path):
     outside = int(np.sum((inputs < NARROW[0]) | (inputs > NARROW[-1])))
     assert outside > 0
     result = sine_run(tmp_path, levels=NARROW)
-    assert result["t1_v"] == pytest.approx(NARROW[0], abs=1e-6)
-    assert result["t31_v"] == pytest.approx(NARROW[-1], abs=1e-6)
     assert result["sine_left_out"] == outside
     assert result["sine_judged"] == SINE_SAMPLES - outside
     assert result["sine_codes_off"] == 0
@@ -285,10 +303,91 @@ def test_samples_outside_the_endpoints_are_left_out(tmp_path):
     assert wide["sine_codes_off"] == 0
 
 
-def test_main_prints_the_sine_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "100")
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, levels=EXACT, sine_shift={int(bottom_after_top(EXACT)[0]): -3})
-    assert adc_tran.main(tmp_path) == 0
+# ---------------------------------------------------------------------------
+# Static transfer, pedestal and the whole report
+# ---------------------------------------------------------------------------
+
+def write_static(path, levels, step=0.00005):
+    """A threshold ramp of the array from 0.20 to 0.95 V whose units switch at levels (vh)."""
+    vh = np.arange(0.20, 0.95 + step / 2, step)
+    time = np.concatenate([[0.0, 1e-6], 2e-6 + (vh - 0.20) / 0.75 * 75e-6])
+    vh = np.concatenate([[0.55, 0.20], vh])
+    taps = [np.where(vh >= level, VDD, 0.0) for level in levels]
+    with open(path, "w") as stream:
+        stream.write(" ".join(["time", "vh_source", "vrail", *(f"t{k}" for k in range(1, 32))]) + "\n")
+        np.savetxt(stream, np.column_stack([time, vh, np.full_like(vh, 1.47), *taps]), fmt="%.9g")
+
+
+def write_pedestal(path, first, last, pedestals, edges=adc_tran.PEDESTAL_EDGES, cut=0):
+    """The pedestal deck's nodes: vin held at first, then last, and vh off vin by each pedestal in hold."""
+    settle = adc_tran.PEDESTAL_SETTLE
+    time = np.arange(0, settle + (2 * edges + 0.5) * PERIOD, 0.02e-9)
+    phase = np.mod(time - settle, PERIOD)
+    hold = (time >= settle) & (phase < PERIOD / 2)
+    clk = np.where(hold, 0.0, VDD)
+    second = time > settle + (edges - 0.7) * PERIOD
+    vin = np.where(second, last, first)
+    vh = vin + np.where(hold, np.where(second, pedestals[1], pedestals[0]), 0.0)
+    with open(path, "w") as stream:
+        stream.write("time vin_source clk vh\n")
+        np.savetxt(stream, np.column_stack([time, vin, clk, vh])[:time.size - cut], fmt="%.9g")
+
+
+def test_static_endpoints_from_the_decoder(tmp_path):
+    write_static(tmp_path / adc_tran.STATIC, IDEAL + 0.003)
+    table = array_dc.read_table(tmp_path / adc_tran.STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()])
+    t1, t31 = adc_tran.static_endpoints(table, VDD / 2)
+    assert t1 == pytest.approx(0.403, abs=5e-5)
+    assert t31 == pytest.approx(0.703, abs=5e-5)
+    # A unit 31 that never switches leaves no code 31, and so no line
+    write_static(tmp_path / adc_tran.STATIC, np.append(IDEAL[:-1], 1.0))
+    table = array_dc.read_table(tmp_path / adc_tran.STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()])
+    assert all(np.isnan(adc_tran.static_endpoints(table, VDD / 2)))
+
+
+@pytest.mark.parametrize("pedestals", [(-0.7e-3, 0.3e-3), (0.3e-3, -0.7e-3)])
+def test_held_pedestals(tmp_path, pedestals):
+    write_pedestal(tmp_path / adc_tran.PEDESTAL, 0.403, 0.703, pedestals)
+    table = adc_tran.read_columns(tmp_path / adc_tran.PEDESTAL, ["vin_source", "clk", "vh"])
+    found = adc_tran.held_pedestals(table, (0.403, 0.703), adc_tran.PEDESTAL_EDGES, VDD / 2)
+    assert found == pytest.approx(pedestals, abs=1e-7)
+
+
+def test_held_pedestals_of_a_short_or_wrong_run(tmp_path):
+    write_pedestal(tmp_path / adc_tran.PEDESTAL, 0.403, 0.703, (0, 0), cut=5000)
+    table = adc_tran.read_columns(tmp_path / adc_tran.PEDESTAL, ["vin_source", "clk", "vh"])
+    with pytest.raises(MeasureError, match="sampling edges"):
+        adc_tran.held_pedestals(table, (0.403, 0.703), adc_tran.PEDESTAL_EDGES, VDD / 2)
+    write_pedestal(tmp_path / adc_tran.PEDESTAL, 0.403, 0.703, (0, 0))
+    table = adc_tran.read_columns(tmp_path / adc_tran.PEDESTAL, ["vin_source", "clk", "vh"])
+    with pytest.raises(MeasureError, match="vin is"):
+        adc_tran.held_pedestals(table, (0.403, 0.71), adc_tran.PEDESTAL_EDGES, VDD / 2)
+
+
+def write_run(folder, pedestals=(-0.8e-3, -0.3e-3), **options):
+    """The three files of a run whose converter switches at IDEAL in vin, so at IDEAL plus the pedestal in vh."""
+    write_waveforms(folder / adc_tran.WAVEFORMS, **options)
+    held = IDEAL + np.interp(IDEAL, ENDS, pedestals)
+    write_static(folder / adc_tran.STATIC, held)
+    write_pedestal(folder / adc_tran.PEDESTAL, held[0], held[-1], pedestals)
+
+
+def test_report_refers_the_endpoints_to_vin(tmp_path):
+    write_run(tmp_path)
+    result = adc_tran.report(tmp_path)
+    assert result["t1_vh_v"] == pytest.approx(0.3992, abs=5e-5)
+    assert result["t31_vh_v"] == pytest.approx(0.6997, abs=5e-5)
+    assert result["pedestal_t1_mv"] == pytest.approx(-0.8, abs=1e-3)
+    assert result["pedestal_t31_mv"] == pytest.approx(-0.3, abs=1e-3)
+    assert result["t1_v"] == pytest.approx(0.40, abs=5e-5)
+    assert result["t31_v"] == pytest.approx(0.70, abs=5e-5)
+    assert result["endpoint_lsb_mv"] == pytest.approx(10.0, abs=0.01)
+    assert result["ramp_error_lsb"] <= 0.01
+
+
+def test_report_prints_the_sine_figures(tmp_path, capsys):
+    write_run(tmp_path, sine_shift={int(bottom_after_top(IDEAL)[0]): -3})
+    print_figures(adc_tran.report(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert printed["sine_codes_off"] == "1"
     assert printed["sine_largest_error_codes"] == "-3"
@@ -298,30 +397,59 @@ def test_main_prints_the_sine_figures(tmp_path, monkeypatch, capsys):
         assert np.isfinite(float(printed[name]))
 
 
-def test_no_sine_figures_at_125(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "125")
-    write_waveforms(tmp_path / adc_tran.WAVEFORMS, cut=SETTLE + SINE_SAMPLES + 2)
-    assert adc_tran.main(tmp_path) == 0
-    assert "sine_" not in capsys.readouterr().out
+def test_no_sine_figures_at_125(tmp_path):
+    write_run(tmp_path, cut=SETTLE + SINE_SAMPLES + 2)
+    result = adc_tran.report(tmp_path, sine=False)
+    assert result["ramp_error_lsb"] <= 0.01
+    assert not any(name.startswith("sine_") for name in result)
 
 
-def test_garbled_and_short_runs_fail(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_FCLK_MHZ", "100")
+def test_report_without_its_files_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / adc_tran.PEDESTAL).unlink()
+    with pytest.raises(MeasureError):
+        adc_tran.report(tmp_path)
+    (tmp_path / adc_tran.STATIC).unlink()
+    with pytest.raises(MeasureError):
+        adc_tran.report(tmp_path)
+
+
+def test_garbled_and_short_runs_fail(tmp_path):
+    write_run(tmp_path)
     path = tmp_path / adc_tran.WAVEFORMS
-    write_waveforms(path)
     lines = path.read_text().split("\n")
     lines[len(lines) // 2] = lines[len(lines) // 2].replace(" ", " x", 1)
     path.write_text("\n".join(lines))
-    with pytest.raises(MeasureError):
-        adc_tran.read_waveforms(path)
-    assert adc_tran.main(tmp_path) == 1
-    assert "does not parse" in capsys.readouterr().out
+    with pytest.raises(MeasureError, match="does not parse"):
+        adc_tran.report(tmp_path)
     # The run ends half way through the sine
-    write_waveforms(path, cut=SINE_SAMPLES // 2)
+    write_run(tmp_path, cut=SINE_SAMPLES // 2)
+    with pytest.raises(MeasureError, match="short of the sine"):
+        adc_tran.report(tmp_path)
+    path = tmp_path / adc_tran.PEDESTAL
+    path.write_text(path.read_text().replace("\n", "\nnan 0 0 0\n", 1))
+    write_waveforms(tmp_path / adc_tran.WAVEFORMS)
     with pytest.raises(MeasureError):
-        adc_tran.figures(adc_tran.read_waveforms(path))
-    assert adc_tran.main(tmp_path) == 1
-    assert "short of the sine" in capsys.readouterr().out
+        adc_tran.report(tmp_path)
+
+
+def test_converter_deck(tmp_path, monkeypatch):
+    deck = adc_tran.converter_deck("head.spice", "cells.spice", tmp_path / "top.spice", 125)
+    assert '.include "head.spice"\n.include "cells.spice"' in deck
+    assert ".subckt tiq_adc " in deck and "../spice/tiq_adc.spice" not in deck
+    assert ".param fclk_mhz   = 125\n" in deck and ".param fclk_mhz   = 100" not in deck
+    bench = tmp_path / "adc_tran.sp"
+    bench.write_text(adc_tran.BENCH.read_text().replace(".include ../spice/tiq_adc.spice", ""))
+    monkeypatch.setattr(adc_tran, "BENCH", bench)
+    with pytest.raises(MeasureError):
+        adc_tran.converter_deck("head.spice", "cells.spice", tmp_path / "top.spice", 100)
+
+
+def test_top_cells_from_the_kit():
+    library = ".subckt other A Y\n.ends\n.SUBCKT sky130_fd_sc_hd__clkbuf_8 A X\nx1 A X inv\n.ENDS\n"
+    assert adc_tran.subcircuit(library, "sky130_fd_sc_hd__clkbuf_8").startswith(".SUBCKT sky130_fd_sc_hd__clkbuf_8")
+    with pytest.raises(MeasureError):
+        adc_tran.subcircuit(library, "sky130_fd_sc_hd__clkbuf_4")
 
 
 # ---------------------------------------------------------------------------

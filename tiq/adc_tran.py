@@ -1,21 +1,29 @@
 # ----------------------------------------------------------------------------
-# adc_tran.py  Figures of the whole-converter transient
+# adc_tran.py  Whole-converter run against its static endpoints
 # ----------------------------------------------------------------------------
-"""Reads the waveforms that benches/adc_tran.sp writes and prints its figures."""
+"""Runs benches/adc_tran.sp and the static transfer at its found code, and prints the figures."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from tiq import array_dc
+from tiq.decoder import KIT_SPICE, converter_decoder, kit_file
 from tiq.measure import LSB, REFERENCE, UNITS, MeasureError, code_transition, print_figures, ramp_errors, worst
 
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "adc_tran.sp"
+TOP = ROOT / "spice" / "tiq_adc.spice"
 WAVEFORMS = "adc_tran.dat"
+STATIC = "static.dat"
+PEDESTAL = "pedestal.dat"
 COLUMNS = ["vin", "clk", "rst_n", "cal_done", "cal_err", "vdd", *(f"d{bit}" for bit in range(5)),
            *(f"trim{bit}" for bit in range(6)), "supply_current", "vrail"]
-OUTER_STEP = 0.0025
+TOP_CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_4")
 MID_STEP = 0.001
 RAMP_SAMPLES = 64
 RAMP_STEP = 0.40 / (RAMP_SAMPLES - 1)
@@ -109,20 +117,17 @@ def calibration_clocks(waves):
     return int(np.sum((clocks > release[0]) & (clocks <= done[0])))
 
 
-def slow_transitions(inputs, codes):
-    """T_1 and T_31 from the two outer slow ramps, T_16 from the fine one, nan where a ramp misses."""
-    outer = [run for run in runs(inputs, OUTER_STEP, 0.2) if run[1] - run[0] >= 10]
+def midscale_transition(inputs, codes):
+    """T_16 from the fine slow ramp, nan where the ramp does not cross into code 16."""
     middle = [run for run in runs(inputs, MID_STEP, 0.2) if run[1] - run[0] >= 10]
-    if len(outer) != 2 or len(middle) != 1:
-        raise MeasureError(f"found {len(outer)} outer and {len(middle)} middle slow ramps, not 2 and 1")
-    found = {}
-    for (first, last), code in zip([outer[0], middle[0], outer[1]], (1, 16, UNITS)):
-        try:
-            found[code] = code_transition(inputs[first:last + 1], codes[first:last + 1], code)
-        except MeasureError as error:
-            print(f"note: {error}")
-            found[code] = math.nan
-    return found, outer[0][0]
+    if len(middle) != 1:
+        raise MeasureError(f"found {len(middle)} fine slow ramps, not 1")
+    first, last = middle[0]
+    try:
+        return code_transition(inputs[first:last + 1], codes[first:last + 1], 16)
+    except MeasureError as error:
+        print(f"note: {error}")
+        return math.nan
 
 
 def sine_expected():
@@ -133,24 +138,44 @@ def sine_expected():
         raise MeasureError(f"SIGNOFF_FCLK_MHZ is {os.environ['SIGNOFF_FCLK_MHZ']!r}, not a number") from None
 
 
-def figures(waves, sine=True):
-    edges, inputs, codes, period = samples(waves)
-    found, slow_first = slow_transitions(inputs, codes)
+def trim_code(waves, time):
+    """Trim code on the converter's trim outputs at time."""
+    half = 0.5 * waves["vdd"][-1]
+    return int(sum((np.interp(time, waves["time"], waves[f"trim{bit}"]) > half) << bit for bit in range(6)))
+
+
+def main_ramp(inputs):
+    """(first, last) sample index of the 64-sample main ramp."""
     ramp = [run for run in runs(inputs, RAMP_STEP, 0.05) if run[1] - run[0] >= RAMP_SAMPLES - 1]
     if len(ramp) != 1:
         raise MeasureError(f"found {len(ramp)} main ramps, not 1")
-    first, last = ramp[0][0], ramp[0][0] + RAMP_SAMPLES - 1
-    result = {"t1_v": found[1], "t16_v": found[16], "t31_v": found[UNITS]}
-    if math.isfinite(found[1]) and math.isfinite(found[UNITS]):
-        errors = ramp_errors(inputs[first:last + 1], codes[first:last + 1], found[1], found[UNITS])
+    return ramp[0][0], ramp[0][0] + RAMP_SAMPLES - 1
+
+
+def found_code(waves):
+    """Trim code in use at the main ramp's last sample, where the ramp's figures are read."""
+    edges, inputs, _, _ = samples(waves)
+    return trim_code(waves, edges[main_ramp(inputs)[1]])
+
+
+def figures(waves, endpoints, sine=True):
+    """Figures of the converter's run, against the endpoint line through endpoints = (T_1, T_31) at vin."""
+    edges, inputs, codes, period = samples(waves)
+    first, last = main_ramp(inputs)
+    t1, t31 = endpoints
+    t16 = midscale_transition(inputs, codes)
+    result = {"t16_v": t16}
+    if math.isfinite(t1) and math.isfinite(t31) and t31 > t1:
+        errors = ramp_errors(inputs[first:last + 1], codes[first:last + 1], t1, t31)
         result["ramp_error_lsb"] = worst(errors)
+        result["ramp_worst_input_v"] = float(inputs[first + int(np.argmax(errors))])
     else:
+        print("note: the static transfer gave no endpoint line, so the ramp error is nan")
         result["ramp_error_lsb"] = math.nan
-    result["mid_error_lsb"] = abs(found[16] - REFERENCE) / LSB
+    result["mid_error_lsb"] = abs(t16 - REFERENCE) / LSB
     result["cal_clocks"] = calibration_clocks(waves)
     end = edges[last]
-    result["trim_code"] = int(sum((np.interp(end, waves["time"], waves[f"trim{bit}"]) > 0.5 * waves["vdd"][-1]) << bit
-                                  for bit in range(6)))
+    result["trim_code"] = trim_code(waves, end)
     result["cal_err"] = int(np.interp(end, waves["time"], waves["cal_err"]) > 0.5 * waves["vdd"][-1])
     result["period_ns"] = period * 1e9
     result["vrail_ramp_span_mv"] = rail_span_mv(waves, edges[first], end)
@@ -165,7 +190,7 @@ def figures(waves, sine=True):
         raise MeasureError(f"the sine's samples span {np.ptp(window) * 1e3:.0f} mV, not full scale")
     result |= supply_figures(waves, edges[sine_first], edges[sine_first + SINE_SAMPLES - 1] + period)
     sine_stop = sine_first + SINE_SAMPLES
-    result |= sine_figures(inputs[sine_first - 1:sine_stop], codes[sine_first:sine_stop], found[1], found[UNITS])
+    result |= sine_figures(inputs[sine_first - 1:sine_stop], codes[sine_first:sine_stop], t1, t31)
     return result
 
 
@@ -279,15 +304,225 @@ def sine_figures(inputs, codes, first, last):
                      "sine_worst_bottom_error_codes": int(difference[index])}
 
 
-def main(folder):
+# ---------------------------------------------------------------------------
+# Static transfer at the found code, referred to vin
+# ---------------------------------------------------------------------------
+
+def static_endpoints(table, half, decode=None):
+    """T_1 and T_31 at vh, where the decoder's output first leaves code 0 and first reaches code 31.
+
+    table is a threshold ramp of the array at the found code (array_dc's
+    columns). Each is nan where the ramp does not reach that code.
+    """
+    decode = decode or converter_decoder().codes
+    linearity = array_dc.output_linearity(array_dc.ramp_part(table), half, decode)
+    if "levels" not in linearity:
+        return math.nan, math.nan
+    return float(linearity["levels"][0]), float(linearity["levels"][UNITS - 1])
+
+
+def held_pedestals(table, levels, count, half):
+    """Held vh less vin after the count-th sampling edge at each level, in volts.
+
+    table holds time, vin_source, clk and vh of the pedestal deck, which holds vin at
+    each level in turn for count sampling edges. The held value is the mean of
+    vh from 0.6 to 1.6 ns after the edge, as th_tran reads its pedestal.
+    """
+    edges = falling_edges(table["time"], table["clk"], half)
+    if edges.size < count * len(levels):
+        raise MeasureError(f"the pedestal run has {edges.size} sampling edges, not {count * len(levels)}")
+    pedestals = []
+    for index, level in enumerate(levels):
+        edge = edges[(index + 1) * count - 1]
+        vin = float(np.interp(edge, table["time"], table["vin_source"]))
+        if abs(vin - level) > 1e-4:
+            raise MeasureError(f"vin is {vin:.4f} V at the pedestal edge for {level:.4f} V")
+        pedestals.append(window_mean(table["time"], table["vh"], edge + 0.6e-9, edge + 1.6e-9) - vin)
+    return pedestals
+
+
+def read_columns(path, names):
+    """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    table = array_dc.read_table(path, names)
+    if not all(np.all(np.isfinite(values)) for values in table.values()) or np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{Path(path).name} holds a value that is not finite, or time runs backwards")
+    return table
+
+
+def report(folder, sine=True):
+    """Figures of a finished run from the three files that its decks wrote into folder."""
+    folder = Path(folder)
+    waves = read_waveforms(folder / WAVEFORMS)
+    half = 0.5 * float(np.median(waves["vdd"][-100:]))
+    static = array_dc.read_table(folder / STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()])
+    t1_vh, t31_vh = static_endpoints(static, half)
+    result = {"t1_vh_v": t1_vh, "t31_vh_v": t31_vh}
+    if math.isfinite(t1_vh) and math.isfinite(t31_vh):
+        table = read_columns(folder / PEDESTAL, ["vin_source", "clk", "vh"])
+        pedestals = held_pedestals(table, (t1_vh, t31_vh), PEDESTAL_EDGES, half)
+        endpoints = (t1_vh - pedestals[0], t31_vh - pedestals[1])
+        result |= {"pedestal_t1_mv": pedestals[0] * 1e3, "pedestal_t31_mv": pedestals[1] * 1e3,
+                   "t1_v": endpoints[0], "t31_v": endpoints[1],
+                   "endpoint_lsb_mv": (endpoints[1] - endpoints[0]) / (UNITS - 1) * 1e3}
+    else:
+        endpoints = (math.nan, math.nan)
+    return result | figures(waves, endpoints, sine=sine)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def subcircuit(text, name):
+    """The text of one .subckt ... .ends block of a SPICE library."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n", text)
+    if not found:
+        raise MeasureError(f"the kit's SPICE library has no cell {name}")
+    return found.group(0)
+
+
+def converter_deck(header, netlist, cells, fclk_mhz):
+    """benches/adc_tran.sp with the run's models and cells, the top cell and the run's clock rate."""
+    bench = BENCH.read_text()
+    include = re.compile(r"(?m)^\.include\s+\.\./spice/tiq_adc\.spice\s*$")
+    rate = re.compile(r"(?m)^\.param\s+fclk_mhz\s*=.*$")
+    if len(include.findall(bench)) != 1 or len(rate.findall(bench)) != 1:
+        raise MeasureError(f"{BENCH.name} must include ../spice/tiq_adc.spice and set fclk_mhz once each")
+    top = "".join(line for line in TOP.read_text().splitlines(keepends=True)
+                  if not line.lower().startswith(".include"))
+    bench = include.sub(lambda _: f'.include "{header}"\n.include "{netlist}"\n.include "{cells}"\n{top}', bench)
+    return rate.sub(f".param fclk_mhz   = {fclk_mhz:g}", bench)
+
+
+STATIC_RUN = """
+* Threshold ramp at the found code
+save vh_source vrail {taps}
+alterparam trim = {code}
+reset
+tran 10n {stop} 0 20n
+wrdata {data} vh_source vrail {taps}
+quit
+.endc
+.end
+"""
+
+PEDESTAL_EDGES = 6
+PEDESTAL_SETTLE = 400e-9
+PEDESTAL_DECK = """* adc_tran: track-and-hold pedestal at the static endpoints
+.include "{header}"
+.include "{netlist}"
+.include "{cells}"
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+* The clock holds the track phase while the rail settles, then samples
+* {edges} times at each endpoint.
+.param trim={code}
+.param period={period}
+.param settle={settle}
+vsupply    vdd         0  {{vdd}}
+vclock     clk_source  0  pulse({{vdd}} 0 {{settle}} 100p 100p {{period/2 - 100p}} {{period}})
+rclock     clk_source  clk 50
+vcal       cal_source  0  0
+rcal       cal_source  cal 1k
+vreference vref_source 0  {reference}
+rreference vref_source vref 100
+ibias      ibias       0  10u
+vinput     vin_source  0  pwl(0 {first} {{settle + ({edges} - 0.8)*period}} {first}
++                              {{settle + ({edges} - 0.6)*period}} {last})
+rinput     vin_source  vin 50
+{trim_sources}
+
+* ---------------------------------------------------------------------------
+* Front end as wired in tiq_adc
+* ---------------------------------------------------------------------------
+xclock_array clk 0 0 vdd vdd clock_array sky130_fd_sc_hd__clkbuf_8
+cw_clock_array clock_array 0 40f
+xth        vin vref clock_array cal vh vdd 0 th
+xarray     vh vrail vdd 0 {taps} tiq_array
+xregulator vref ibias trim0 trim1 trim2 trim3 trim4 trim5 vrail vdd 0 regulator
+xthreg     clock_array {taps} {registers} vdd 0 threg
+{wires}
+
+.option klu bypass=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save vin_source clk vh
+tran 0.1n {stop} 0 0.5n
+wrdata {data} vin_source clk vh
+quit
+.endc
+.end
+"""
+
+
+def wire_estimates():
+    """The top cell's wire estimates on the t and q lines."""
+    lines = []
+    for k in range(1, UNITS + 1):
+        lines.append(f"cw_t{k:<3d} t{k:<3d} 0 18f")
+        lines.append(f"cw_q{k:<3d} q{k:<3d} 0 {12 if k == 16 else 6}f")
+    return "\n".join(lines)
+
+
+def static_deck(header, netlist, half, code):
+    body = array_dc.CIRCUIT.format(header=header, netlist=netlist, reference=REFERENCE,
+                                   trim_sources=array_dc.trim_sources(), taps=array_dc.TAPS, half=half,
+                                   start=array_dc.RAMP_START, ramp_low=array_dc.RAMP[0],
+                                   ramp_high=array_dc.RAMP[1], ramp_span=array_dc.RAMP[2])
+    return ("* adc_tran: static transfer of the array at the found code\n" + body
+            + STATIC_RUN.format(taps=array_dc.TAPS, code=code, stop=array_dc.RAMP_START + array_dc.RAMP[2],
+                                data=STATIC))
+
+
+def pedestal_deck(header, netlist, cells, code, period, first, last):
+    stop = PEDESTAL_SETTLE + (2 * PEDESTAL_EDGES + 0.5) * period
+    return PEDESTAL_DECK.format(header=header, netlist=netlist, cells=cells, code=code, period=period,
+                                settle=PEDESTAL_SETTLE, stop=f"{stop:.6g}",
+                                edges=PEDESTAL_EDGES, reference=REFERENCE, first=f"{first:.6f}",
+                                last=f"{last:.6f}", trim_sources=array_dc.trim_sources(), taps=array_dc.TAPS,
+                                registers=" ".join(f"q{k}" for k in range(1, UNITS + 1)), wires=wire_estimates(),
+                                data=PEDESTAL)
+
+
+def run(folder, header, netlist, fclk_mhz, sine):
+    """The converter's run, then the static transfer and the pedestal at its found code."""
+    cells = folder / "top_cells.spice"
+    library = kit_file(KIT_SPICE).read_text()
+    cells.write_text("".join(subcircuit(library, name) for name in TOP_CELLS))
+    array_dc.run_deck(folder, "adc_tran", converter_deck(header, netlist, cells, fclk_mhz))
+    waves = read_waveforms(folder / WAVEFORMS)
+    half = 0.5 * float(np.median(waves["vdd"][-100:]))
+    code = found_code(waves)
+    array_dc.run_deck(folder, "static", static_deck(header, netlist, half, code))
+    static = array_dc.read_table(folder / STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()])
+    t1_vh, t31_vh = static_endpoints(static, half)
+    if math.isfinite(t1_vh) and math.isfinite(t31_vh):
+        array_dc.run_deck(folder, "pedestal",
+                          pedestal_deck(header, netlist, cells, code, 1e-6 / fclk_mhz, t1_vh, t31_vh))
+    return report(folder, sine=sine)
+
+
+def main():
     try:
-        result = figures(read_waveforms(Path(folder) / WAVEFORMS), sine=sine_expected())
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        fclk_mhz = float(os.environ["SIGNOFF_FCLK_MHZ"])
+    except (KeyError, ValueError) as error:
+        print(f"error: adc_tran needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_FCLK_MHZ ({error})")
+        return 1
+    try:
+        result = run(folder, header, netlist, fclk_mhz, sine_expected())
     except MeasureError as error:
-        print(f"error: adc_tran post: {error}")
+        print(f"error: adc_tran: {error}")
         return 1
     print_figures(result)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
+    sys.exit(main())
