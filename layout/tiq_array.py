@@ -199,12 +199,15 @@ class Canvas:
             self.square(layer, x, start + index * pitch, CONTACT)
         return start, start + span
 
-    def device(self, x, bottom, height, count, length, roles, gate_span, li_reach=None, metal_reach=None):
+    def device(self, x, bottom, height, count, length, roles, gate_span, li_reach=None, metal_reach=None,
+               landing=None):
         """A row of fingers with vertical gates.
 
         roles names the net of each diffusion column ("source" or "drain"). For
-        each role, li_reach gives the y band that its li strips run into, or
-        metal_reach the band that metal 1 straps over its columns run into.
+        each role, li_reach gives the y band that its li strips run into,
+        metal_reach the band that metal 1 straps over its columns run into, and
+        landing the bands where its li strips take one mcon up to metal 1
+        ("top" for the column's last licon).
         Returns the licon x of every column, the gate x of every finger and the
         right edge of the diffusion.
         """
@@ -215,12 +218,15 @@ class Canvas:
         gates = [x + DIFF_END + index * pitch for index in range(count)]
         for column, role in zip(columns, roles):
             low, high = self.column("licon", column, bottom + LICON_END, bottom + height - LICON_END, LICON_PITCH)
-            band = li_reach[role] if li_reach else (low, high)
+            band = (li_reach or {}).get(role, (low, high))
             self.box("li", column, min(low - LI_OVER, band[0]), column + CONTACT, max(high + LI_OVER, band[1]))
-            if metal_reach:
+            if role in (metal_reach or {}):
                 low, high = self.column("mcon", column, low, high, MCON_PITCH)
                 band = metal_reach[role]
                 self.box("met1", column - 30, min(low - 60, band[0]), column - 30 + STRAP, max(high + 60, band[1]))
+            for band in (landing or {}).get(role, ()):
+                y = high - CONTACT if band == "top" else (band[0] + band[1]) // 2 - CONTACT // 2
+                self.square("mcon", column, y, CONTACT)
         for gate in gates:
             self.box("poly", gate, gate_span[0], gate + length, gate_span[1])
         return columns, gates, right
@@ -305,6 +311,25 @@ def column_a(unit, n_fingers, stages):
     return max(first_n, first_p, booster) + 400
 
 
+def riser(unit, n_fingers, h):
+    """x of the riser that takes net a from the top of the NMOS drain column to the booster, or None.
+
+    A unit has one where that column spans at least half of the NMOS band, which
+    leaves a shorter wire than a column of its own from the PMOS comb.
+    """
+    count, finger = fingers(unit.w_n, n_fingers)
+    if 2 * finger < h.n_height:
+        return None
+    return DEVICES + 40 + (count - 1) * (snap(unit.l_n) + SOURCE_DRAIN)
+
+
+def a_wire(unit, n_fingers, h, offset_a):
+    """x band of the unit's net-a wire where it crosses the vss tap, from the unit's left edge."""
+    x = riser(unit, n_fingers, h)
+    x = offset_a if x is None else x
+    return x - 75, x + CONTACT + 75
+
+
 def draw_unit(canvas, x0, unit, n_fingers, stages, h, offset_a):
     """One comparator; returns the x band of its t wire."""
     tap_vrail = (h.vrail_tap, h.vrail_tap + TAP_HEIGHT)
@@ -316,27 +341,42 @@ def draw_unit(canvas, x0, unit, n_fingers, stages, h, offset_a):
     pad_row = (h.pad - CONTACT // 2, h.pad + CONTACT // 2)
     a = x0 + offset_a
 
+    # Net a runs on li over each drain column, with one mcon down to its comb,
+    # because a metal 1 strap there couples to the source straps beside it.
+    # A tall NMOS also takes net a up to the booster from the top of its drain
+    # column. Every other unit takes it up a column of its own, at a.
+    count, finger = fingers(unit.w_n, n_fingers)
+    n_bottom = h.n_top - h.n_height
+    up = riser(unit, n_fingers, h)
+    up = None if up is None else x0 + up
+    link = a if up is None else up
+
     # First-stage PMOS, on vrail
-    count, finger = fingers(unit.w_p)
+    count_p, finger_p = fingers(unit.w_p)
     length = snap(unit.l_p)
-    p_bottom = h.p_bottom + h.p_height - finger
-    columns, gates, _ = canvas.device(x0 + DEVICES, p_bottom, finger, count, length, alternate(count),
-                                      (p_bottom - ENDCAP, bar[1]),
-                                      metal_reach={"source": tap_vrail, "drain": p_comb})
-    canvas.box("met1", columns[1] - 30, p_comb[0], a + CONTACT + 75, p_comb[1])
+    p_bottom = h.p_bottom + h.p_height - finger_p
+    columns, gates, _ = canvas.device(x0 + DEVICES, p_bottom, finger_p, count_p, length, alternate(count_p),
+                                      (p_bottom - ENDCAP, bar[1]), li_reach={"drain": p_comb},
+                                      metal_reach={"source": tap_vrail}, landing={"drain": [p_comb]})
+    drains = [column for column, role in zip(columns, alternate(count_p)) if role == "drain"]
+    canvas.box("met1", min(drains[0], link) - 75, p_comb[0], max(drains[-1], link) + CONTACT + 75, p_comb[1])
     canvas.tap_column(x0 + TAP_COLUMN[0], x0 + TAP_COLUMN[1], tap_vrail[1] - 10, h.p_bottom + h.p_height)
     right_gate = gates[-1] + length
 
     # First-stage NMOS, on vss
-    count, finger = fingers(unit.w_n, n_fingers)
     length = snap(unit.l_n)
-    n_bottom = h.n_top - h.n_height
+    landing = [n_comb] if up is None else [n_comb, "top"]
     columns, gates, n_right = canvas.device(x0 + DEVICES, n_bottom, finger, count, length, alternate(count),
-                                            (bar[0], n_bottom + finger + ENDCAP),
-                                            metal_reach={"source": tap_vss, "drain": n_comb})
-    canvas.box("met1", columns[1] - 30, n_comb[0], a + CONTACT + 75, n_comb[1])
+                                            (bar[0], n_bottom + finger + ENDCAP), li_reach={"drain": n_comb},
+                                            metal_reach={"source": tap_vss}, landing={"drain": landing})
+    drains = [column for column, role in zip(columns, alternate(count)) if role == "drain"]
+    canvas.box("met1", min(drains[0], link) - 75, n_comb[0], max(drains[-1], link) + CONTACT + 75, n_comb[1])
+    canvas.box("met1", link - 75, p_comb[0], link + CONTACT + 75, n_comb[1])
     canvas.tap_column(x0 + TAP_COLUMN[0], x0 + TAP_COLUMN[1], n_bottom, tap_vss[0] + 10)
     right_gate = max(right_gate, gates[-1] + length)
+    if up is not None:
+        top = n_bottom + finger - LICON_END - LICON_PITCH - CONTACT - 60
+        canvas.box("met1", up - 75, top, up + CONTACT + 75, h.pad + 130)
 
     # Gate bar and its contact
     contact_x = x0 + LEFT_CONTACT
@@ -382,12 +422,14 @@ def draw_unit(canvas, x0, unit, n_fingers, stages, h, offset_a):
         canvas.box("li", contact - LI_OVER, pad_row[0] - 30, contact + CONTACT + LI_OVER, pad_row[1] + 30)
         if index == 0:
             canvas.contact_stack(contact, pad_row[0], via=False)
-            canvas.box("met1", contact - 60, h.pad - 130, a + CONTACT + 75, h.pad + 130)
+            canvas.box("met1", min(contact - 60, link - 75), h.pad - 130,
+                       max(contact + CONTACT + 60, link + CONTACT + 75), h.pad + 130)
         else:
             canvas.box("li", contact, pad_row[0], placed[index - 1][0] + CONTACT, pad_row[1])
 
-    # Net a: both drain combs up to the first booster input
-    canvas.box("met1", a - 75, p_comb[0], a + CONTACT + 75, h.pad + 130)
+    # Net a up to the first booster input, for a unit whose NMOS is short
+    if up is None:
+        canvas.box("met1", a - 75, p_comb[0], a + CONTACT + 75, h.pad + 130)
 
     # Output t up to the top edge
     drain = placed[-1][0]
@@ -450,7 +492,8 @@ def main():
     # Units
     t_wires = [draw_unit(canvas, index * pitch, unit, n_fingers, stages, heights, offset_a)
                for index, unit in enumerate(units)]
-    a_wires = [(index * pitch + offset_a - 75, index * pitch + offset_a + CONTACT + 75) for index in range(len(units))]
+    a_wires = [tuple(index * pitch + edge for edge in a_wire(unit, n_fingers, heights, offset_a))
+               for index, unit in enumerate(units)]
 
     # Taps, wells and implants
     h = heights

@@ -8,37 +8,35 @@
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 
 * ---- Sizing table -----------------------------------------------------------
-* Every first stage has the same NMOS length and, from unit 11 up, the same
-* PMOS length, so the units shift together over the corners and unit 16 needs
-* nearly the same rail at each of them. Both devices carry about 13 uA at the
-* transition (tt, vrail 1.4707 V), which puts the area on the device that sets
-* the unit's mismatch. The array then draws up to about 0.3 mA at tt and
-* 1.1 mA at ff_hot (unit_dc, vh = 0.71 V). Below unit 18 the NMOS is held at
+* From unit 6 up every first stage has the same NMOS length and, from unit 11
+* up, the same PMOS length, so the units shift together over the corners and
+* unit 16 needs nearly the same rail at each of them. Both devices carry about
+* 13 uA at the transition (tt, vrail 1.4707 V), which puts the area on the
+* device that sets the unit's mismatch. Below unit 18 the NMOS is held at
 * 13 um and the unit runs at the current that allows. Below unit 11 the PMOS
 * stays at the least width and lengthens instead.
 *
-* The low units are slow because their NMOS sees the input itself and works
-* in weak inversion, so width scales node a's current and capacitance
-* together. The unit's structure takes the two levers that shorten their
-* decision after a full-scale step: the NMOS drawn as two fingers on one drain
-* column (less junction on node a) and a low booster trip (an lvt NMOS of
-* least size in the booster's first inverter), which node a reaches sooner
-* when it rises from 0 V, the slow direction of these units. The NMOS length
-* stays 0.3 um: a longer device at the same gate area gave more current at
-* ss_cold but less at tt, and its larger step between units 12 and 13 cost
-* the DNL at ss_cold and ff_hot (Design notes, section 2.8).
-* The kit picks the NMOS model by finger width, so the PMOS widths were
-* trimmed again onto T_k. Unit 7's PMOS would sit on the 0.25 um length bin,
-* where it leaves its neighbours over the corners, so it keeps 0.24 um and is
-* trimmed on its NMOS width instead. Every length lies at least 10 nm from
-* the kit's bin edges (0.18, 0.25, 0.5 and 1 um). Table written by
-* tools/unit_table.py --refit --write.
+* The low units' NMOS sees the input itself and works in weak inversion, so
+* on a rising ramp node a falls from vrail on a fraction of a microampere.
+* Units 1 to 5 therefore take 18 to 39 um at 0.4 um, about four times the
+* current of 13 um at 0.3 um, while the booster input and the wiring on node a
+* stay as they were, and 0.4 um still shifts with the upper units over the
+* corners (Design notes, section 2.10). Their fingers set the height of the
+* NMOS band. The NMOS is two fingers on one drain column (less junction on
+* node a), and the booster's first inverter has an lvt NMOS of least size.
+* The kit picks the NMOS model by finger width, so every PMOS was trimmed
+* onto T_k with the fingers as drawn. Unit 7's PMOS would sit on the 0.25 um
+* length bin, where it leaves its neighbours over the corners, so it keeps
+* 0.24 um and is trimmed on its NMOS width instead.
+* Every length lies at least 10 nm from the kit's bin edges (0.18, 0.25, 0.5
+* and 1 um). Table written by tools/unit_table.py --refit, then --refit
+* --low-widths 39,37,32,25,18 --ln-low 0.4 --last 5 --write.
 *    unit                                    first stage (um)
-x01  vh  vrail  vdd  vss  t1   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.960  $ T = 0.40 V
-x02  vh  vrail  vdd  vss  t2   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.730  $ T = 0.41 V
-x03  vh  vrail  vdd  vss  t3   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.570  $ T = 0.42 V
-x04  vh  vrail  vdd  vss  t4   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.455  $ T = 0.43 V
-x05  vh  vrail  vdd  vss  t5   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.370  $ T = 0.44 V
+x01  vh  vrail  vdd  vss  t1   tiq_unit  w_n=39.00  l_n=0.400  w_p=0.420  l_p=0.370  $ T = 0.40 V
+x02  vh  vrail  vdd  vss  t2   tiq_unit  w_n=37.00  l_n=0.400  w_p=0.420  l_p=0.310  $ T = 0.41 V
+x03  vh  vrail  vdd  vss  t3   tiq_unit  w_n=32.00  l_n=0.400  w_p=0.420  l_p=0.280  $ T = 0.42 V
+x04  vh  vrail  vdd  vss  t4   tiq_unit  w_n=25.00  l_n=0.400  w_p=0.420  l_p=0.265  $ T = 0.43 V
+x05  vh  vrail  vdd  vss  t5   tiq_unit  w_n=18.00  l_n=0.400  w_p=0.420  l_p=0.270  $ T = 0.44 V
 x06  vh  vrail  vdd  vss  t6   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.305  $ T = 0.45 V
 x07  vh  vrail  vdd  vss  t7   tiq_unit  w_n=13.81  l_n=0.300  w_p=0.420  l_p=0.240  $ T = 0.46 V
 x08  vh  vrail  vdd  vss  t8   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.215  $ T = 0.47 V
@@ -69,7 +67,7 @@ x31  vh  vrail  vdd  vss  t31  tiq_unit  w_n=1.30   l_n=0.300  w_p=7.545  l_p=0.
 * ---- End dummies ------------------------------------------------------------
 * Gates on vss hold the NMOS off, so the dummies draw no rail current. Gates
 * on vrail instead cost a gmin step at every DC point.
-xdummy_low   vss    vrail  vdd  vss  open_low   tiq_unit  w_n=13.00  l_n=0.300  w_p=0.420  l_p=0.960  $ as unit 1
+xdummy_low   vss    vrail  vdd  vss  open_low   tiq_unit  w_n=39.00  l_n=0.400  w_p=0.420  l_p=0.370  $ as unit 1
 xdummy_high  vss    vrail  vdd  vss  open_high  tiq_unit  w_n=1.30   l_n=0.300  w_p=7.545  l_p=0.150  $ as unit 31
 
 .ends tiq_array

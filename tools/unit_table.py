@@ -12,8 +12,9 @@ included) until each transition lands on T_k at the design rail. Decks and
 logs go to build/unit_table/, and the sizing table is printed.
 
 With --refit the committed table is the start instead. Units 1 to
---low-units may take another NMOS length at the same gate area, and every
-unit's PMOS is then trimmed back onto T_k. --write puts the result into
+--low-units may take another NMOS length at the same gate area, or the
+widths that --low-widths lists at --ln-low, and the PMOS of units --first to
+--last is then trimmed back onto T_k. --write puts the result into
 spice/tiq_array.spice.
 """
 
@@ -240,14 +241,14 @@ def bracket(args, rows, knobs, place, name):
     return {k: error for k, (_, error) in best.items()}
 
 
-def refit(args, rows, first):
-    """Trim each PMOS from unit first to 31 back onto T_k.
+def refit(args, rows, first, last=UNITS):
+    """Trim each PMOS from unit first to last back onto T_k.
 
     The strength W/L is searched first. A unit whose target falls in the step
     between two PMOS length bins keeps the PMOS below the edge, where it
     tracks its neighbours over the corners, and is trimmed on the NMOS width.
     """
-    knobs = {k: math.log(pmos_strength(rows[k])) for k in range(first - 1, UNITS)}
+    knobs = {k: math.log(pmos_strength(rows[k])) for k in range(first - 1, last)}
     errors = bracket(args, rows, knobs, lambda row, knob: set_pmos(row, math.exp(knob), args.wp_floor), "refit")
     stuck = {k: -math.log(rows[k][0]) for k, error in errors.items()
              if abs(error) >= 3 * args.tolerance and any(edge - 1.5 * BIN_CLEARANCE < rows[k][3] < edge
@@ -316,7 +317,10 @@ def main():
     parser.add_argument("--refit", action="store_true", help="start from the committed table")
     parser.add_argument("--low-units", type=int, default=0, help="units given --ln-low, with --refit")
     parser.add_argument("--ln-low", type=float, default=None, help="their NMOS length at the same gate area, um")
+    parser.add_argument("--low-widths", default=None,
+                        help="NMOS widths of units 1, 2, ... at --ln-low, comma separated, um, with --refit")
     parser.add_argument("--first", type=int, default=1, help="first unit refitted, with --refit")
+    parser.add_argument("--last", type=int, default=UNITS, help="last unit refitted, with --refit")
     parser.add_argument("--write", action="store_true", help="write the table into tiq_array.spice")
     args = parser.parse_args()
 
@@ -325,7 +329,9 @@ def main():
         for k in range(args.low_units):
             wn, ln, wp, lp = rows[k]
             rows[k] = [round(wn * ln / args.ln_low, 2), args.ln_low, wp, lp]
-        transitions, currents = refit(args, rows, args.first)
+        for k, width in enumerate(args.low_widths.split(",") if args.low_widths else []):
+            rows[k] = [float(width), args.ln_low, *rows[k][2:]]
+        transitions, currents = refit(args, rows, args.first, args.last)
     else:
         gate, nmos, pmos = device_tables(args)
         rows = first_cut(args, gate, nmos, pmos, length_sweep(args))
