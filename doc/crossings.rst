@@ -10,8 +10,9 @@ Each block's shortest bench was run once at the eight crossing corners of the ta
 --samples 0 -j 1`` for every bench and corner, two at a time, and writes each run's output to
 ``build/crossings/``. The configuration has no layout key, so every figure here comes from the schematic, with the
 comparator array as drawn in its netlist. The crossings are not part of CI. The runs below were made with the
-regulator string's ends as separate units, before they were lumped (design notes, section 2.3), and have not
-been made again since.
+regulator string's ends as separate units, before they were lumped (design notes, section 2.3), and on the
+sizing table before the low units' changes (design notes, sections 2.8 and 2.10), and have not been made again
+since.
 
 ==================  =======  =======  ======  =====================
 Corner              Process  vdd (V)  T (C)   Resistors, capacitors

@@ -29,8 +29,9 @@ Block         Function
 ============  =============================================================================================
 th            Track-and-hold, 0.5 pF MIM, lvt NMOS switches on vin and vref, a half-size dummy switch
 tiq_array     31 threshold inverters with a three-inverter booster each, two end dummies, drawn in one row.
-              Each first-stage NMOS is two fingers on one drain column, and each booster's first NMOS is a
-              least-size lvt device, which speed the low units after a full-scale step (section 3.4)
+              Each first-stage NMOS is two fingers on one drain column, each booster's first NMOS is a
+              least-size lvt device, and units 1 to 5 take NMOS of 18 to 39 um at 0.4 um, which speed the
+              low units on a ramp and after a full-scale step (section 3.4)
 regulator     Five-transistor OTA, PMOS pass device, 150 pF MIM decoupling, 64-tap resistor string
 threg         31 flip-flops on the booster outputs
 onehot        Majority-of-three bubble filter and XOR row
@@ -93,32 +94,32 @@ the majority of each unit and its neighbours before the XOR row, so one unit out
 ----------------------
 
 The comparators are continuous-time and see vh while it tracks, so a step has about one period, less the track
-settling, to reach the thermometer register. The low units cannot decide in that time after a full-scale step:
-their first-stage NMOS sees the input itself, 0.39 to 0.45 V, and works in weak inversion at every corner but
-ff_hot, so unit 1, the slowest, charges its output node on a fraction of a microampere. The table gives each
+settling, to reach the thermometer register. The low units cannot decide in that time after a full-scale step: their
+first-stage NMOS sees the input itself, 0.39 to 0.45 V, and works in weak inversion at every corner but ff_hot, so
+unit 1, the slowest, charges its output node on about 2 uA at tt and far less at ss_cold. The table gives each
 unit's decision after a full-scale step to a level 0.25, 0.5 or 1 LSB past its transition, the slower of the two
-directions, and the number of 10 ns periods at 100 MS/s that it spans (the time
-over 10 ns, rounded up). An input in the middle of a code lies 0.5 LSB from its nearer transition, so a
-full-scale step reaches every code after the periods of unit 1's 0.5 LSB row: 7 at tt, 34 at ss_cold and 2 at
-ff_hot. Codes within 0.25 LSB of a transition take up to 10, 50 and 3 periods. At ss_cold the top units also take
-two periods at 0.5 LSB. The figures come from unit_tran on the extracted array, in the ``signoff run`` of
-``.ci/run`` on a clean clone.
+directions, and the number of 10 ns periods at 100 MS/s that it spans (the time over 10 ns, rounded up). An input in
+the middle of a code lies 0.5 LSB from its nearer transition, so a full-scale step reaches every code after the
+periods of unit 1's 0.5 LSB row: 4 at tt, 15 at ss_cold and 2 at ff_hot. Codes within 0.25 LSB of a transition take
+up to 5, 21 and 2 periods. At ss_cold the top units also take two periods at 0.5 LSB. The figures come from
+unit_tran on the extracted array, in the ``signoff run`` of ``.ci/run`` on a clean clone.
 
 ===============================  ==============  ==============  ==============
 Case (ns / periods)              tt              ss_cold         ff_hot
 ===============================  ==============  ==============  ==============
-Unit 1, 0.25 LSB past T_1        94.6 / 10       495 / 50        26.1 / 3
-Unit 1, 0.5 LSB past T_1         66.7 / 7        337 / 34        19.1 / 2
-Unit 1, 1 LSB past T_1           45.0 / 5        219 / 22        13.4 / 2
-Slowest of units 2 to 12, 1 LSB  34.7 / 4        169 / 17        10.4 / 2
-Unit 16, 0.5 LSB past T_16       2.29 / 1        8.40 / 1        1.20 / 1
-Unit 31, 0.5 LSB past T_31       2.00 / 1        12.3 / 2        0.92 / 1
+Unit 1, 0.25 LSB past T_1        49.5 / 5        204 / 21        16.0 / 2
+Unit 1, 0.5 LSB past T_1         36.5 / 4        145 / 15        12.2 / 2
+Unit 1, 1 LSB past T_1           25.7 / 3        99.1 / 10       8.89 / 1
+Slowest of units 2 to 12, 1 LSB  20.0 / 2        73.3 / 8        7.20 / 1
+Unit 16, 0.5 LSB past T_16       2.40 / 1        8.59 / 1        1.30 / 1
+Unit 31, 0.5 LSB past T_31       2.13 / 1        12.8 / 2        1.00 / 1
 ===============================  ==============  ==============  ==============
 
-On a near-Nyquist sine the samples that land in the lower third after a sample near the top therefore read high:
-in adc_tran the worst reads 4 codes above the run's endpoint line at tt and 10 at ss_cold (section 4.2). The bound
-behind these figures, and the three attempts that shortened them by about 1.2 times, are in the design notes,
-sections 2.6 to 2.8.
+On a near-Nyquist sine the samples that land in the lower third after a sample near the top therefore read high: in
+adc_tran the worst reads 5 codes above the static endpoint line at tt and 9 at ss_cold (section 4.2). On a rising
+ramp at 100 MS/s the same units read late as well. In a scratch deck on an ideal rail at tt unit 1 first reads high
+0.83 to 0.91 LSB past T_1, wherever the ramp's samples fall (design notes, section 2.10). The bound behind these
+figures and the attempts that shortened them are in the design notes, sections 2.6 to 2.8 and 2.10.
 
 4. Characteristics
 ==================
@@ -163,31 +164,32 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - Status
    * - function_tt, ramp error at tt (adc_tran)
      - 1 LSB
-     - 0.50
+     - 0.48
      -
      -
      - extracted
      - CI
      - met
-   * - ramp, ramp error of 64 samples at 100 MS/s (adc_tran)
+   * - ramp, ramp error of 64 samples at 100 MS/s (adc_tran). Each sample's distance from its code's interval
+       on the line through the static T_1 and T_31 at the found code, referred to vin through the pedestal
      - 1 LSB
-     - 0.50
-     - 2.24
-     - 3.62
+     - 0.48
+     - 3.57
+     - 3.52
      - extracted
      - CI
      - missed at ss_cold, ff_hot
    * - ramp_125, ramp error at 125 MS/s, stretch (adc_tran)
      - 1 LSB
-     - 0.32
-     - 1.93
-     - 3.62
+     - 0.85
+     - 3.86
+     - 3.49
      - extracted
      - CI
      - missed at ss_cold, ff_hot
    * - cal_midscale, midscale error after calibration (adc_tran)
      - 0.5 LSB
-     - 0.15
+     - 0.05
      - 0.05
      - 0.05
      - extracted
@@ -203,73 +205,73 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - met
    * - power, total power at 100 MS/s (adc_tran)
      - 6 mW at tt
-     - 1.71
+     - 1.72
      - 1.35
-     - 2.77
+     - 2.80
      - extracted
      - CI
      - met
    * - sine_judged, near-Nyquist samples inside [T_1, T_31] of 32 (adc_tran)
      - recorded
-     - 22
-     - 12
+     - 24
+     - 14
      - 32
      - extracted
      - CI
      -
    * - sine_codes_off, judged samples off the endpoint line (adc_tran)
      - recorded
-     - 17
-     - 12
+     - 18
+     - 14
      - 32
      - extracted
      - CI
      -
    * - sine_largest_error, largest code error, codes (adc_tran)
      - recorded
-     - +4
-     - +10
      - +5
+     - +9
+     - +4
      - extracted
      - CI
      -
    * - sine_worst_bottom_v, worst bottom sample after a top one, V (adc_tran)
      - recorded
+     - 0.4054
      - 0.4425
-     - 0.4677
-     - 0.3902
+     - 0.4215
      - extracted
      - CI
      -
    * - sine_worst_bottom_code, its code, against the line's (adc_tran)
      - recorded
-     - 8 vs 4
-     - 11 vs 1
-     - 4 vs 2
+     - 6 vs 1
+     - 10 vs 1
+     - 7 vs 4
      - extracted
      - CI
      -
    * - sine_sndr, SNDR estimate from the 32 codes, dB (adc_tran)
      - recorded
-     - 19.59
-     - 13.51
-     - 21.47
+     - 19.58
+     - 13.35
+     - 20.82
      - extracted
      - CI
      -
    * - sine_sndr_ideal, the ideal quantiser's estimate on the same samples, dB (adc_tran)
      - recorded
-     - 28.03
-     - 14.07
-     - 27.30
+     - 29.67
+     - 15.62
+     - 27.00
      - extracted
      - CI
      -
    * - dnl, DNL at the decoder's output at the found code (array_dc)
      - 0.9 LSB
      - 0.08
-     - 0.54
-     - 0.56
+     - 0.55
+     - 0.55
      - extracted
      - CI
      - met
@@ -292,7 +294,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - dnl_mismatch, DNL at the output over 30 samples (array_dc)
      - recorded
      -
-     - 1.00 to 3.23
+     - 0.89 to 3.06
      -
      - extracted
      - 30 samples
@@ -308,7 +310,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - units_out_of_order_mismatch, over 30 samples (array_dc)
      - recorded
      -
-     - 2 to 9
+     - 2 to 10
      -
      - extracted
      - 30 samples
@@ -324,7 +326,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - narrowest_code_mismatch, over 30 samples, LSB (array_dc)
      - recorded
      -
-     - 0 to 0.12
+     - 0.00 to 0.11
      -
      - extracted
      - 30 samples
@@ -339,15 +341,15 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      -
    * - inl, INL at the found code, stretch (array_dc)
      - 0.5 LSB
-     - 0.10
-     - 2.21
-     - 3.74
+     - 0.15
+     - 2.34
+     - 3.69
      - extracted
      - CI
      - missed at ss_cold, ff_hot
    * - inl_ideal_rail, INL on an ideal rail that puts unit 16 at 0.55 V (unit_dc)
      - recorded
-     - 0.08
+     - 0.10
      - 2.41
      - 3.70
      - extracted
@@ -364,16 +366,16 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - ideal_rail, that rail, V (unit_dc)
      - recorded
      - 1.4710
-     - 1.4993
+     - 1.4992
      - 1.5047
      - extracted
      - CI
      -
    * - array_current, largest array current on that rail, uA (unit_dc)
      - recorded
-     - 307
+     - 308
      - 44
-     - 1133
+     - 1139
      - extracted
      - CI
      - vh from 0.2 to 0.9 V
@@ -396,7 +398,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - output_jump_mismatch, the same over 30 samples, codes (array_dc)
      - recorded
      - 
-     - 1 to 3
+     - 1 to 4
      - 
      - extracted
      - CI
@@ -404,40 +406,40 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - falling_steps_mismatch, the same over 30 samples (array_dc)
      - recorded
      - 
-     - 0
+     - 0 to 1
      - 
      - extracted
      - CI
      - every sample
    * - offset_before, midscale offset at code 32 (array_dc)
      - recorded
-     - -0.70
+     - -0.71
      - -3.99
-     - -0.16
+     - -0.18
      - extracted
      - CI
      -
    * - offset_after, midscale offset at the found code (array_dc)
      - recorded
-     - -0.01
+     - -0.03
      - -0.05
-     - -0.01
+     - -0.02
      - extracted
      - CI
      -
    * - gain_error_before, at code 32 (array_dc)
      - recorded
-     - -1.34
-     - -11.51
-     - 18.56
+     - -1.37
+     - -11.37
+     - 18.67
      - extracted
      - CI
      -
    * - gain_error_after, at the found code (array_dc)
      - recorded
-     - -0.68
-     - -10.13
-     - 18.91
+     - -0.59
+     - -9.95
+     - 19.04
      - extracted
      - CI
      -
@@ -452,7 +454,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - found_code_mismatch, over 30 samples (array_dc)
      - recorded
      -
-     - 47 to 63
+     - 46 to 63
      -
      - extracted
      - 30 samples
@@ -460,120 +462,120 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
    * - search_pinned, share of samples ending at 0 or 63 (array_dc)
      - recorded
      -
-     - 3 of 30
+     - 5 of 30
      -
      - extracted
      - 30 samples
      -
    * - endpoint_lsb, endpoint LSB at the found code, mV (array_dc)
      - recorded
-     - 9.77
-     - 6.62
-     - 16.30
+     - 9.80
+     - 6.68
+     - 16.35
      - extracted
      - CI
      -
    * - sndr, near-Nyquist SNDR, dB (model)
      - 27 dB
-     - 30.16
-     - 22.39
-     - 17.46
+     - 29.98
+     - 22.67
+     - 17.89
      - model
      - CI
      - missed at ss_cold, ff_hot
    * - model_transitions, model against transistors (model)
      - 0.25 LSB at tt
-     - 0.066
-     - 0.270
-     - 0.071
+     - 0.027
+     - 0.100
+     - 0.076
      - model
      - CI
      - met
    * - decision_time, unit 16 at 0.25 LSB overdrive, ns (unit_tran)
      - 3 ns
-     - 2.21
-     - 9.08
-     - 1.09
+     - 2.25
+     - 9.20
+     - 1.12
      - extracted
      - CI
      - missed at ss_cold
    * - decision_unit1_025, unit 1 after a full-scale step, 0.25 LSB, ns (unit_tran)
      - recorded
-     - 94.6
-     - 495
-     - 26.1
+     - 49.5
+     - 204
+     - 16.0
      - extracted
      - CI
      -
    * - decision_unit1_05, unit 1 after a full-scale step, 0.5 LSB, ns (unit_tran)
      - recorded
-     - 66.7
-     - 337
-     - 19.1
+     - 36.5
+     - 145
+     - 12.2
      - extracted
      - CI
      -
    * - decision_unit1_1, unit 1 after a full-scale step, 1 LSB, ns (unit_tran)
      - recorded
-     - 45.0
-     - 219
-     - 13.4
+     - 25.7
+     - 99.1
+     - 8.89
      - extracted
      - CI
      -
    * - decision_unit16_025, unit 16 after a full-scale step, 0.25 LSB, ns (unit_tran)
      - recorded
-     - 2.94
-     - 11.2
-     - 1.49
+     - 3.06
+     - 11.3
+     - 1.59
      - extracted
      - CI
      -
    * - decision_unit16_05, unit 16 after a full-scale step, 0.5 LSB, ns (unit_tran)
      - recorded
-     - 2.29
-     - 8.40
-     - 1.20
+     - 2.40
+     - 8.59
+     - 1.30
      - extracted
      - CI
      -
    * - decision_unit16_1, unit 16 after a full-scale step, 1 LSB, ns (unit_tran)
      - recorded
-     - 1.69
-     - 5.97
-     - 0.94
+     - 1.80
+     - 6.16
+     - 1.03
      - extracted
      - CI
      -
    * - decision_unit31_025, unit 31 after a full-scale step, 0.25 LSB, ns (unit_tran)
      - recorded
-     - 2.48
-     - 15.8
-     - 1.12
+     - 2.61
+     - 16.5
+     - 1.20
      - extracted
      - CI
      -
    * - decision_unit31_05, unit 31 after a full-scale step, 0.5 LSB, ns (unit_tran)
      - recorded
-     - 2.00
-     - 12.3
-     - 0.92
+     - 2.13
+     - 12.8
+     - 1.00
      - extracted
      - CI
      -
    * - decision_unit31_1, unit 31 after a full-scale step, 1 LSB, ns (unit_tran)
      - recorded
-     - 1.60
-     - 9.14
-     - 0.75
+     - 1.70
+     - 9.56
+     - 0.83
      - extracted
      - CI
      -
    * - decision_low_slowest, slowest of units 2, 4, ..., 12 after a full-scale step, 1 LSB, ns (unit_tran)
      - recorded
-     - 34.7
-     - 169
-     - 10.4
+     - 20.0
+     - 73.3
+     - 7.20
      - extracted
      - CI
      -
@@ -587,25 +589,25 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      -
    * - track_tau, at vin = 0.71 V, ns (th_tran)
      - 0.8 ns
-     - 0.30
-     - 0.34
-     - 0.30
+     - 0.37
+     - 0.42
+     - 0.37
      - extracted
      - CI
      - met
    * - kick_after_step, held vh's move over a hold phase after a full-scale step, mV (th_tran)
      - recorded
-     - 8.27
-     - 12.37
-     - 2.10
+     - 13.11
+     - 14.61
+     - 2.07
      - extracted
      - CI
      -
    * - regulator_stability, least phase margin, degrees (regulator_ac)
      - 45
-     - 47.8
+     - 47.9
      - 51.0
-     - 46.7
+     - 46.9
      - extracted
      - CI
      - met
@@ -613,7 +615,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 52 dB
      - 9.4
      - 17.8
-     - 5.0
+     - 4.9
      - extracted
      - CI
      - missed
@@ -621,7 +623,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 100 mV
      - 221
      - 126
-     - 130
+     - 135
      - extracted
      - CI
      - met
@@ -629,31 +631,31 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 1000 ns
      - 201
      - 288
-     - 153
+     - 151
      - extracted
      - CI
      - met
    * - startup_level, rail error after start-up, mV (regulator_startup)
      - 4 mV
-     - 24.5
+     - 24.6
      - 70.3
-     - 25.8
+     - 25.0
      - extracted
      - CI
      - missed
    * - regulator_error, worst of codes 0, 32, 63, mV (regulator_dc)
      - 4 mV
-     - 49.9
+     - 50.0
      - 80.6
-     - 65.6
+     - 63.9
      - extracted
      - CI
      - missed
    * - load_regulation, worst code, mV (regulator_dc)
      - 1 mV
-     - 30.9
-     - 0.88
-     - 98.4
+     - 30.8
+     - 0.87
+     - 96.8
      - extracted
      - CI
      - missed at tt, ff_hot
@@ -667,17 +669,17 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - missed
    * - trim_settle_down, code 32 to 16, ns (regulator_trim)
      - 200 ns
-     - 121
+     - 120
      - 164
-     - 103
+     - 101
      - extracted
      - CI
      - met
    * - trim_settle_up, code 32 to 48, ns (regulator_trim)
      - 200 ns
      - 131
-     - 164
-     - 140
+     - 165
+     - 139
      - extracted
      - CI
      - met
@@ -685,15 +687,15 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - 4 mV
      - 1.1
      - 3.5
-     - 1.9
+     - 1.7
      - extracted
      - CI
      - met
    * - trim_step_up, step error, mV (regulator_trim)
      - 4 mV
-     - 1.50
+     - 1.51
      - 4.17
-     - 1.29
+     - 1.12
      - extracted
      - CI
      - missed at ss_cold
@@ -747,7 +749,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - met
 
 Every figure comes from the ``signoff run`` of ``.ci/run`` on a clean clone of the present circuits, whose
-adc_tran runs took 26 to 34 min each. logic_sim and logic_flow run once, not at a process corner, so their
+adc_tran runs took 19 to 29 min each. logic_sim and logic_flow run once, not at a process corner, so their
 figures stand in the tt column. The logic_path figures are those of the last ``signoff run`` in CI, which met the
 row at every corner.
 
@@ -765,25 +767,25 @@ at ss_cold from 7.85 to 5.95 ns, and the SNDR there from 20.55 to 20.52 dB.
 =============================================  ========  ========  ========
 Figure                                         tt        ss_cold   ff_hot
 =============================================  ========  ========  ========
-SNDR, -1 dBFS of the endpoint range (dB)       30.16     22.39     17.46
-SNDR, 0.39 to 0.71 V (dB)                      30.21     16.68     18.97
-Sine peak to peak (mV)                         278.3     191.8     463.2
-Largest transition error (LSB)                 0.066     0.270     0.071
+SNDR, -1 dBFS of the endpoint range (dB)       29.98     22.67     17.89
+SNDR, 0.39 to 0.71 V (dB)                      30.17     16.69     19.48
+Sine peak to peak (mV)                         278.6     192.0     464.5
+Largest transition error (LSB)                 0.027     0.100     0.076
 Trim code found by the model                   37        56        33
 Trim code found on transistors                 38        56        34
 Calibration clocks in the model                149       149       149
-vrail at the reference, transistors (V)        1.4699    1.4980    1.5041
-S_16, threshold against rail                   0.292     0.388     0.216
-Track time constant at 0.39 V (ns)             0.174     0.166     0.219
-Track time constant at 0.71 V (ns)             0.302     0.346     0.305
-Rail time constant after a load step (ns)      6.15      4.75      5.25
-Decision of unit 16 at 2.5 mV (ns)             2.22      9.24      1.09
-Held noise, estimate (uV rms)                  55.5      48.9      65.8
-Unit input noise, estimate (uV rms)            63.7      39.8      102.4
+vrail at the reference, transistors (V)        1.4697    1.4979    1.5033
+S_16, threshold against rail                   0.288     0.388     0.219
+Track time constant at 0.39 V (ns)             0.212     0.203     0.311
+Track time constant at 0.71 V (ns)             0.367     0.424     0.371
+Rail time constant after a load step (ns)      6.15      4.75      5.15
+Decision of unit 16 at 2.5 mV (ns)             2.26      9.36      1.12
+Held noise, estimate (uV rms)                  51.8      45.6      61.1
+Unit input noise, estimate (uV rms)            63.6      39.9      102.3
 =============================================  ========  ========  ========
 
 The model's trim code matches the transistors' at ss_cold and differs by one at tt and ff_hot. At the
-transistors' found codes there, T_16 lies 0.29 and 0.18 mV below the reference (array_dc), while one trim code
+transistors' found codes there, T_16 lies 0.27 and 0.23 mV below the reference (array_dc), while one trim code
 moves it by about 1 mV, so the last bit of the search turns on a fraction of a millivolt. The model counts 149 clocks from the
 release to cal_done, where the whole-converter run reads 148 from the edges of rst_n and cal_done. Neither figure
 is a row.
@@ -791,9 +793,9 @@ is a row.
 The SNDR at ss_cold and ff_hot is set mostly by the array's INL at the found code. With the regulator's earlier
 28 um mirror, quantising the same sine with the model's static transitions alone gave 22.0 and 18.2 dB, and at
 ss_cold the model's dynamic terms, among them a decision time of about 11 ns at 2.5 mV, cost the remaining 1.4 dB.
-The low units' change (design notes, section 2.8) then moved the model's SNDR from 20.52 to 22.39 dB at ss_cold,
-where unit 16 now decides in 9.2 ns at 2.5 mV, and from 17.87 to 17.46 dB at ff_hot, where the INL grew from 3.59
-to 3.74 LSB; that split was not measured again. The model takes its delay from unit 16 alone, so it does not see
+The low units' changes (design notes, sections 2.8 and 2.10) then moved the model's SNDR from 20.52 to 22.67 dB
+at ss_cold, where unit 16 now decides in 9.4 ns at 2.5 mV, and from 17.87 to 17.89 dB at ff_hot, where the INL is
+3.69 LSB. That split was not measured again. The model takes its delay from unit 16 alone, so it does not see
 the low units' large-signal limit (section 3.4).
 The transition error at ss_cold, which no row judges, comes from units 1 to 5 (design notes, section 3.1).
 
@@ -813,16 +815,14 @@ The crossing corners (sf, fs, ff at 1.71 V and the RC extremes) are reported in 
 are run outside CI by ``make crossings``. The search pins at a trim end at sf_cold, sf_hot and fs_hot, the array
 loses a code at fs_cold, and the regulator's static error, dropout at trim code 63 and 125 C and a least phase
 margin of 42.6 degrees at ss_cold_rc_low are open there. Those runs were made before the regulator string's ends
-were lumped (design notes, section 2.3) and before the low units' change (design notes, section 2.8), and have not
-been made again since.
+were lumped (design notes, section 2.3) and before the low units' changes (design notes, sections 2.8 and 2.10),
+and have not been made again since.
 
 The mismatch rows use 30 fixed-seed samples, and missing codes are counted on the codes that the decoder outputs.
-At ss_cold 4 samples of the array are free of missing codes (0 to 4 missing codes a sample), against none when
-the transitions are counted in unit order, and the search ends at codes 47 to 63, at 63 in 3 samples, which count
-as not free. At tt the rail's sigma at code 32 is 16.2 mV. Each unit's NMOS is now two instances, each with its
-own mismatch draw, so the samples are new ones: with the single-finger NMOS and the lumped string ends 6 of 30
-were free. The short first stages of the array and the OTA's input
-pair set these figures (design notes, sections 2.3 to 2.5).
+At ss_cold 4 samples of the array are free of missing codes (0 to 6 missing codes a sample), against none when
+the transitions are counted in unit order, and the search ends at codes 46 to 63, at 63 in 5 samples, which count
+as not free. At tt the rail's sigma at code 32 is 16.2 mV. The short first stages of the array above unit 5 and the
+OTA's input pair set these figures (design notes, sections 2.3 to 2.5).
 
 6. Power
 ========
@@ -834,15 +834,15 @@ string.
 =========================================  =======  =======  =======
 Figure                                     tt       ss_cold  ff_hot
 =========================================  =======  =======  =======
-Total power at 100 MS/s (mW)               1.71     1.35     2.77
-Regulator supply current, code 32 (uA)     521      530      554
+Total power at 100 MS/s (mW)               1.72     1.35     2.80
+Regulator supply current, code 32 (uA)     522      530      573
 =========================================  =======  =======  =======
 
 7. Plots
 ========
 
 The committed plots of the transfer, the calibration and the spectrum were made with the regulator's earlier
-28 um mirror and before the low units' change, and were not made again. The layout plot shows the committed array. The plots below are made by ``make plots``, which runs array_dc at the three corners, adc_tran at tt and the model
+28 um mirror and before the low units' changes, and were not made again. The layout plot shows the committed array. The plots below are made by ``make plots``, which runs array_dc at the three corners, adc_tran at tt and the model
 bench at the three corners with ``signoff sim --samples 0`` into ``build/plots/``, and then ``tools/plots.py``.
 Each plot names the run that made it in its caption. For the plots committed here, the 125 MS/s run of
 adc_tran, which no plot reads, was stopped before it ended, and the model runs and ``tools/plots.py`` were then
@@ -873,37 +873,38 @@ that list, and ``signoff run`` ends with SIGNOFF OPEN while it holds a row that 
 ==========================  ===============================================================================
 Item                        Figures and cause
 ==========================  ===============================================================================
-ramp                        2.24 LSB at ss_cold and 3.62 LSB at ff_hot. The low units decide too slowly
-                            after the step to the main ramp's start at ss_cold (section 3.4), and the INL
-                            at the found code is 3.74 LSB at ff_hot. A table fitted at three corners
+ramp                        3.57 LSB at ss_cold and 3.52 LSB at ff_hot against the static line. The low
+                            units decide too slowly on the ramp at ss_cold (section 3.4), and the INL at
+                            the found code is 3.69 LSB at ff_hot. A table fitted at three corners
                             straightens it only with unit 16's rails beyond the regulator's reach, or with
                             slower units (design notes, section 2.9).
-sndr                        22.4 dB at ss_cold and 17.5 dB at ff_hot on the model, for the ramp row's
+sndr                        22.7 dB at ss_cold and 17.9 dB at ff_hot on the model, for the ramp row's
                             cause.
 mismatch_yield              4 of 30 samples free of missing codes at the decoder's output at ss_cold. The
-                            short first stages match poorly.
-decision_time               9.08 ns at ss_cold for unit 16 at 0.25 LSB overdrive. After a full-scale step
-                            unit 1 takes 495 ns there (unit_tran).
-low_unit_speed              Unit 1 at 1 LSB after a full-scale step, 45.0 ns at tt and 219 ns at ss_cold,
-                            against an aim of 18.6 and 106 ns. Three attempts gave at most 1.24 times.
-kick_after_step             12.37 mV at ss_cold against 11.93 mV before the low units' change.
+                            short first stages above unit 5 match poorly.
+decision_time               9.20 ns at ss_cold for unit 16 at 0.25 LSB overdrive. After a full-scale step
+                            unit 1 takes 204 ns there (unit_tran).
+low_unit_speed              Unit 1 at 1 LSB after a full-scale step, 25.7 ns at tt and 99.1 ns at ss_cold,
+                            against an aim of 18.6 and 106 ns, met at ss_cold.
+kick_after_step             13.11 mV at tt and 14.61 mV at ss_cold against 8.85 and 11.93 mV before the low
+                            units' changes, from the wider NMOS of units 1 to 5.
 regulator_error             50 to 81 mV. The OTA's gain of 11 to 16 leaves this static error.
-load_regulation             30.9 mV at tt and 98.4 mV at ff_hot, for the same cause.
+load_regulation             30.8 mV at tt and 96.8 mV at ff_hot, for the same cause.
 regulator_sigma             16.2 mV at tt, set by the OTA's pair, which the tap tree cannot drive when
                             larger.
-loop_gain                   5.0 to 17.8 dB least DC loop gain, against 52 dB.
-startup_level               24 to 70 mV, the regulator's static error.
+loop_gain                   4.9 to 17.8 dB least DC loop gain, against 52 dB.
+startup_level               25 to 70 mV, the regulator's static error.
 trim_step_up                4.17 mV at ss_cold, where the rail sits 4.7 % low and the step shrinks with it.
 switch_tenth_width          The planted slow sampling switch lowers the model's SNDR at tt, but the sndr
                             row already fails at ss_cold and ff_hot, so the fault cannot be caught until
                             that row is met.
 crossing corners            Trim reach at sf_cold, sf_hot and fs_hot, a missing code at fs_cold, the
                             regulator's error and dropout at 1.71 V and 125 C, and 42.6 degrees of phase
-                            margin at ss_cold_rc_low, from runs before the low units' change.
-CI run time                 2542 s for ``.ci/run`` on a clean clone against an aim of 30 minutes, set by
-                            the whole-converter runs of adc_tran at 27 to 35 min each, and 268 CPU-min in
+                            margin at ss_cold_rc_low, from runs before the low units' changes.
+CI run time                 2660 s for ``.ci/run`` on a clean clone against an aim of 30 minutes, set by
+                            the whole-converter runs of adc_tran at 19 to 29 min each, and 282 CPU-min in
                             all against about 200 for a two-core machine.
 ==========================  ===============================================================================
 
-The attempts on the array, the low units and the regulator are recorded in the design notes, sections 2.3, 2.4
-and 2.8.
+The attempts on the array, the low units and the regulator are recorded in the design notes, sections 2.3, 2.4,
+2.8 and 2.10.

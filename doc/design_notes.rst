@@ -729,21 +729,22 @@ inverter near the trip, where its input takes 5.5 fF at tt against 1.3 to 1.5 fF
 2.7 The transistors' near-Nyquist codes
 ---------------------------------------
 
-adc_tran quantises 32 samples of a near-Nyquist sine (15 cycles in 32 samples, 0.39 to 0.71 V) at 100 MS/s on
-the transistors, with the logic, after its ramps. Its post script (``tiq/adc_tran.py``) reads them against the
-run's own endpoint line, the ideal quantiser whose transitions run evenly from the T_1 to the T_31 that the same
-run's slow ramps give. A sample is judged when its input lies in [T_1, T_31], where the line's code says how far
-the input lies. Beyond the endpoints the line reads 0 or 31 however far out the input is, so those samples are
-left out and counted. The post prints the number judged and left out, the number of judged samples whose code
-differs from the line's, the largest difference with its sign, and the worst bottom sample that follows a top
-one: a judged sample in the lower third of [T_1, T_31] whose preceding sample lies in the upper third, with its
-input, its code and the line's code. Beside them it prints an SNDR from the 32 codes (a least-squares sine of the
-known frequency plus DC, the rest counted as noise) and the same estimate on the line's codes for the same
-samples, and says that both are estimates from 32 samples. These are recorded rows of ``signoff/tiq_adc.toml``
-(sine_judged, sine_codes_off, sine_largest_error, sine_worst_bottom_v, sine_worst_bottom_code, sine_sndr and
-sine_sndr_ideal), at every corner. ``tests/test_adc_tran.py`` gives the known answers: an ideal quantiser's codes
-differ nowhere, a shift of +5 codes on the bottom samples is found and named as the worst bottom sample, a sample
-outside the endpoints is left out and counted, and a garbled or short waveform file fails.
+adc_tran quantises 32 samples of a near-Nyquist sine (15 cycles in 32 samples, 0.39 to 0.71 V) at 100 MS/s on the
+transistors, with the logic, after its ramps. ``tiq/adc_tran.py`` reads them against the endpoint line, the ideal
+quantiser whose transitions run evenly from T_1 to T_31. In the runs of this section those endpoints came from the
+same run's slow ramps, and since section 2.10 from the static transfer at the found code. A sample is judged when
+its input lies in [T_1, T_31], where the line's code says how far the input lies. Beyond the endpoints the line
+reads 0 or 31 however far out the input is, so those samples are left out and counted. The post prints the number
+judged and left out, the number of judged samples whose code differs from the line's, the largest difference with
+its sign, and the worst bottom sample that follows a top one: a judged sample in the lower third of [T_1, T_31]
+whose preceding sample lies in the upper third, with its input, its code and the line's code. Beside them it prints
+an SNDR from the 32 codes (a least-squares sine of the known frequency plus DC, the rest counted as noise) and the
+same estimate on the line's codes for the same samples, and says that both are estimates from 32 samples. These are
+recorded rows of ``signoff/tiq_adc.toml`` (sine_judged, sine_codes_off, sine_largest_error, sine_worst_bottom_v,
+sine_worst_bottom_code, sine_sndr and sine_sndr_ideal), at every corner. ``tests/test_adc_tran.py`` gives the known
+answers: an ideal quantiser's codes differ nowhere, a shift of +5 codes on the bottom samples is found and named as
+the worst bottom sample, a sample outside the endpoints is left out and counted, and a garbled or short waveform
+file fails.
 
 The starting point is the table of architecture section 9 (Revision after the transistor sine), which judged all
 32 samples against the line, on the circuits before section 2.8:
@@ -1032,6 +1033,107 @@ Failures met on the way:
    run printed no INL row. The deck now makes its own index vector.
 4. The valley listing stopped on a candidate of unit 16 whose rail lies outside the swept rails, and a 10 min
    screening was lost. Such candidates are now skipped, and the screened grid is kept for ``--reuse``.
+
+2.10 The ramp row against the static transfer
+---------------------------------------------
+
+adc_tran took the endpoints of the ramp row's line from slow ramps of 2.5 mV a sample in the same transient. Those
+ramps lag as the main ramp does, T_1 at 0.40875 to 0.41125 V against a static 0.400 V at tt, so the line moved up
+with the lag and hid most of it: the row read 0.50 LSB at tt. The bench now takes T_1 and T_31 from the static
+transfer at the run's found code. tiq/adc_tran.py runs the converter's deck, then a 10 mV/us threshold ramp of the
+regulator and extracted array at the code that the converter's own search found, decoded through the output path,
+and a track-and-hold run with the array and threg as loads that holds vin at those T_1 and T_31 for six samples each
+and reads the pedestal (-0.05 to -0.76 mV in the CI run below) as th_tran does. The endpoints are referred to vin
+through it. The error is the distance of each sample's position on that line from its code's interval, as before,
+and the sine's figures use the same line. The outer slow ramps gave only the endpoints and are gone, so the run
+simulates 320 clock periods at 100 MS/s against 528. The main ramp was already one straight segment through the
+track phases, and stays so.
+
+On the circuits before this section the corrected measure reads 1.15 LSB at tt and 100 MS/s and 1.11 LSB at
+125 MS/s (``signoff sim signoff/tiq_adc.toml adc_tran --corner tt --samples 0``, extracted array, trim code 37).
+The worst sample is the main ramp's at 0.4135 V, which still reads code 0 about 1.1 LSB past T_1.
+
+**Cause.** On a rising ramp node a of a low unit sits near vrail until the input is within a few mV of T_k, then
+falls to the booster's trip on the first stage's net current. That current is the NMOS's at the input itself,
+0.52 uA for unit 1 at its transition at tt (``make bound``), and node a holds about 9.8 fF on the schematic plus
+about 4.7 fF of wiring on the extracted array, of which the booster input and the wiring are more than half. The
+figures below come from a scratch deck of the track-and-hold, the array and threg on an ideal rail of 1.4699 V at
+tt, which ramps the input at 6.35 mV a sample from eight starting phases and brackets each unit's lag, the input
+past its static T_k at which it first reads high, to within 0.08 LSB. The schematic variants carry a capacitor on
+node a for the wiring.
+
+============================================================  ================  ================
+Variant (tt, ideal rail)                                      Unit 1 lag (LSB)  Unit 2 lag (LSB)
+============================================================  ================  ================
+Committed array, extracted                                    1.34 to 1.42      1.14 to 1.22
+Schematic, 4.7 fF on node a                                   1.36 to 1.44      1.16 to 1.24
+Schematic, 1.5 fF on node a                                   1.04 to 1.12      0.92 to 1.00
+Booster trip at 0.905 V, 4.7 fF                               1.18 to 1.26      1.04 to 1.11
+Extracted, 1 pF more on vh, three phases                      1.33 to 1.54      0.97 to 1.18
+Units 1 to 4 at 26 um, 0.3 um, 4.7 fF                         1.07 to 1.14      0.84 to 0.92
+Units 1 to 4 at 39 um, 0.3 um, 2 fF                           0.83 to 0.91      0.69 to 0.77
+Units 1 to 5 at 39, 39, 39, 26, 19.5 um, 0.4 um, 2.5 fF       0.75 to 0.83      0.63 to 0.71
+Units 1 to 5 at 39, 37, 32, 25, 18 um, 0.4 um, extracted      0.83 to 0.91      0.69 to 0.77
+============================================================  ================  ================
+
+The booster trip of 0.905 V comes from an nfet_01v8 of 0.42 / 0.15 um and a pfet_01v8 of 1.26 / 0.15 um in its first
+inverter. The hold capacitor's kick is not the cause. A higher booster trip shortens the swing from vrail but
+lengthens the one from 0 V after a full-scale step down, which the low units' structure shortened (section 2.8). The
+lever that serves both directions is more current at the same fixed capacitance, a wider NMOS, and 0.4 um adds about
+a quarter to the current per micron at tt while it still shifts with the upper units over the corners (section 2.6's
+table). With the committed devices below, DC sweeps of the schematic array on the ideal rail that puts unit 16 at
+0.55 V give DNL 0.54 and 0.48 LSB at ss_cold and ff_hot, as before, with the steps of units 1 to 6 within 0.39 LSB
+(scratch decks).
+
+**Attempt 1, committed.** Units 1 to 5 take the NMOS widths 39, 37, 32, 25 and 18 um at 0.4 um, about four times
+unit 1's current at its transition (1.97 against 0.52 uA at tt, tools/unit_table.py and ``make bound``), and their
+PMOS were trimmed back onto T_k at the least width and 0.265 to 0.37 um (``tools/unit_table.py --refit --low-widths
+39,37,32,25,18 --ln-low 0.4 --last 5 --write``). Their fingers set the NMOS band at 19.5 um. Every first-stage drain
+column is drawn on li with one mcon down to its comb, and a unit whose NMOS spans half the band or more takes net a
+from the top of its drain column to the booster, so node a carries 4.5 to 4.7 fF of wiring on units 1 to 4 and 5.1
+to 5.5 fF on the others (4.7 to 5.1 fF before). The array is 145.0 x 35.9 um, DRC and LVS clean (``signoff run
+signoff/tiq_array.toml --only drc,lvs``). At tt on the extracted array adc_tran reads 0.48 LSB at 100 MS/s and 0.85
+LSB at 125 MS/s against the static line, and ``signoff sim`` gives the figures below.
+
+==============================================  ====================  ====================
+Figure, tt / ss_cold / ff_hot                   Before                Attempt 1
+==============================================  ====================  ====================
+adc_tran ramp error at tt, static line (LSB)    1.15                  0.48
+adc_tran ramp error at tt, 125 MS/s (LSB)       1.11                  0.85
+array_dc DNL at the found code (LSB)            0.08 / 0.54 / 0.56    0.08 / 0.55 / 0.55
+array_dc found code                             38 / 56 / 34          38 / 56 / 34
+Unit 1, 1 LSB after a full-scale step (ns)      45.0 / 219 / 13.4     25.7 / 99.1 / 8.89
+decision_time (ns)                              2.21 / 9.08 / 1.09    2.25 / 9.20 / 1.12
+track_tau (ns)                                  0.30 / 0.34 / 0.30    0.37 / 0.42 / 0.37
+kick_mv (mV)                                    8.27 / 12.4 / 2.10    13.1 / 14.6 / 2.07
+==============================================  ====================  ====================
+
+The ramp row holds at tt. Its figure depends on where the main ramp's samples fall: the lag of unit 1 lies between
+0.83 and 0.91 LSB in the scratch deck, and the bench's samples at 0.4008 and 0.4071 V straddle T_1. The wider
+NMOS's overlap capacitance raises the held input's kick after a full-scale step at tt and ss_cold.
+
+The ``.ci/run`` on a clean clone of the committed circuits (commit c29993b) gives the ramp row 0.48, 3.57 and
+3.52 LSB at tt, ss_cold and ff_hot, and 0.85, 3.86 and 3.49 LSB at 125 MS/s. At ss_cold the main ramp reads code 0
+up to 0.458 V against a static T_1 of 0.439 V and its codes trail the line by three to four codes up to about
+0.58 V, so the low units are still slow there. At ff_hot the codes lie two to four above the line, the INL at the
+found code (3.69 LSB, array_dc). Every row that held before holds at the same corners: dnl 0.08, 0.55 and 0.55
+LSB, no missing code, found codes 38, 56 and 34, cal_midscale 0.05 LSB and cal_clocks 148 at every corner, power
+1.72 mW at tt, decision_time 2.25 and 1.12 ns at tt and ff_hot, track_tau at most 0.42 ns, the model's transitions
+within 0.027 LSB at tt, and every logic row. Over the 30 samples at ss_cold 4 are free of missing codes, as before,
+and the search ends at code 63 in 5 (3 before). The run took 2660 s and 282 CPU-min, against 2542 s and 273 CPU-min
+for the run before. The plots of the datasheet were not made again.
+
+Failures met on the way:
+
+1. Drawn with the old wiring, the 19.5 um band put 9.4 fF on unit 1's node a (a metal 1 strap over the tall
+   drain column beside the source straps, and a net-a column of 24 um), and 6.4 fF on unit 16's, against 5.1 fF.
+   The scratch deck then gave unit 1 a lag of 0.99 to 1.07 LSB. The drain columns are now on li, with the riser
+   on the tall units.
+2. The first refit, with 39, 39, 39, 26 and 19.5 um, left units 4 and 5 with their PMOS at 0.26 um beside the
+   kit's 0.25 um bin edge and 1.2 mV off T_k after ten passes. With 25 and 18 um their PMOS lengths land clear of
+   the edge, and every unit lies within 0.3 mV of T_k.
+3. The riser's mcon was first placed from the diffusion's top, where the column's last licon and its li can end a
+   pitch lower, and KLayout's DRC found four mcons outside li. The mcon now sits on the column's last licon.
 
 3. Model and calibration logic
 ==============================

@@ -43,9 +43,11 @@ The table below lists the ten findings of the first review.
      - With 6.35 mV between ramp samples, T_1 and T_31 are known only to half a step, so an ideal converter shows
        0.19 to 0.5 LSB of ramp error.
      - Serious
-     - Slow ramps at 0.1 LSB a sample across T_1, T_16 and T_31 in the same run give the endpoints.
-     - The measurement tests, in which an ideal converter reads at most 0.05 LSB and a converter off by one code
-       reads above 0.9 LSB.
+     - The endpoints come from the static transfer at the run's found code, a 10 mV/us threshold ramp referred to
+       vin through the track-and-hold's pedestal, and a slow ramp at 0.1 LSB a sample across T_16 gives the
+       midscale transition.
+     - The measurement tests, in which an ideal converter reads 0 LSB, a converter off by one code reads above
+       0.9 LSB, and units 1 and 2 late on the main ramp alone read 1.35 LSB.
    * - 4
      - A pfet_01v8 input pair needs about 1.75 V at its common source at ss_cold, above the 1.71 V supply.
      - Serious
@@ -318,8 +320,8 @@ run-time work, in that order, and stand in ``signoff/pending`` until then.
 7. Review of the revision
 =========================
 
-The revised plan and its next steps were read once more from the recorded figures. The five cases below were
-found, and the plan was fixed for each.
+The revised plan and its next steps were read once more from the recorded figures. The cases below were found,
+and the plan was fixed for each.
 
 .. list-table::
    :header-rows: 1
@@ -362,5 +364,11 @@ found, and the plan was fixed for each.
      - A straight transfer at ff_hot with an endpoint LSB of 17 mV puts T_1 at 0.295 V, below adc_tran's low slow
        ramp, which started at 0.30 V.
      - Serious
-     - Fixed. The low slow ramp starts at 0.26 V at the same 2.5 mV a sample.
+     - Fixed. The endpoints now come from a static threshold ramp from 0.20 to 0.95 V.
      - The ramp rows of adc_tran, and the measurement test of a 17 mV transfer.
+   * - V6
+     - Slow-ramp endpoints lagged like the main ramp, so the row read 0.50 LSB at tt against 1.15 LSB on the static
+       line.
+     - Serious
+     - Fixed. Static endpoints, units 1 to 5 widened (design notes, section 2.10).
+     - function_tt, ramp.

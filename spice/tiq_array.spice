@@ -17,11 +17,12 @@
 * stays at the least width and lengthens instead.
 *
 * The low units' NMOS sees the input itself and works in weak inversion, so
-* on a rising ramp node a falls from vrail on a fraction of a microampere.
-* Units 1 to 5 therefore take 18 to 39 um at 0.4 um, about four times the
-* current of 13 um at 0.3 um, while the booster input and the wiring on node a
-* stay as they were, and 0.4 um still shifts with the upper units over the
-* corners (Design notes, section 2.10). Their fingers set the height of the
+* at 13 um and 0.3 um node a falls from vrail on about 0.5 uA at tt on a
+* rising ramp, and unit 1 read 1.4 LSB late at 100 MS/s. Units 1 to 5
+* therefore take 18 to 39 um at 0.4 um, about four times that current, while
+* the booster input and the wiring on node a stay as they were, and 0.4 um
+* still shifts with the upper units over the corners (Design notes, section
+* 2.10). Their fingers set the height of the
 * NMOS band. The NMOS is two fingers on one drain column (less junction on
 * node a), and the booster's first inverter has an lvt NMOS of least size.
 * The kit picks the NMOS model by finger width, so every PMOS was trimmed

@@ -29,62 +29,67 @@ nothing there, and `signoff/pending` gives the reason.
 
 | Figure (bench)                                    | Limit      | tt      | ss_cold | ff_hot  | Status                 |
 |---------------------------------------------------|------------|---------|---------|---------|------------------------|
-| Ramp error, 64 samples at 100 MS/s (adc_tran)     | 1 LSB      | 0.50    | 2.24    | 3.62    | missed at ss_cold and ff_hot |
-| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.32    | 1.93    | 3.62    | missed at ss_cold and ff_hot |
-| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.15    | 0.05    | 0.05    | met                    |
+| Ramp error, 64 samples at 100 MS/s, static endpoints (adc_tran) | 1 LSB | 0.48    | 3.57    | 3.52    | met at tt, missed at ss_cold and ff_hot |
+| Ramp error at 125 MS/s, stretch (adc_tran)        | 1 LSB      | 0.85    | 3.86    | 3.49    | met at tt, missed at ss_cold and ff_hot |
+| Midscale error after calibration (adc_tran)       | 0.5 LSB    | 0.05    | 0.05    | 0.05    | met                    |
 | Calibration clocks (adc_tran)                     | 160        | 148     | 148     | 148     | met                    |
-| Trim code found (adc_tran)                        |            | 37      | 56      | 33      | no cal_err             |
-| Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.71    | 1.35    | 2.77    | met                    |
-| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 11.7 mV | 2.4 mV  | 39.0 mV | over the plan's budget at tt and ff_hot |
-| Sine samples off the endpoint line, of those judged (adc_tran) | recorded | 17 of 22 | 12 of 12 | 32 of 32 | 32 near-Nyquist samples |
-| Sine's largest code error (adc_tran)              | recorded   | +4      | +10     | +5      | bottom samples after a top one read high |
-| Sine SNDR estimate, transistors / ideal quantiser (adc_tran) | recorded | 19.6 / 28.0 dB | 13.5 / 14.1 dB | 21.5 / 27.3 dB | estimates from 32 samples |
-| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.08    | 0.54    | 0.56    | met                    |
+| Trim code found (adc_tran)                        |            | 38      | 56      | 33      | no cal_err             |
+| Total power at 100 MS/s (adc_tran)                | 6 mW at tt | 1.72    | 1.35    | 2.80    | met                    |
+| vrail ripple over the sine (adc_tran)             | 5 mV plan  | 10.9 mV | 2.7 mV  | 38.5 mV | over the plan's budget at tt and ff_hot |
+| Sine samples off the endpoint line, of those judged (adc_tran) | recorded | 18 of 24 | 14 of 14 | 32 of 32 | 32 near-Nyquist samples |
+| Sine's largest code error (adc_tran)              | recorded   | +5      | +9      | +4      | bottom samples after a top one read high |
+| Sine SNDR estimate, transistors / ideal quantiser (adc_tran) | recorded | 19.6 / 29.7 dB | 13.4 / 15.6 dB | 20.8 / 27.0 dB | estimates from 32 samples |
+| DNL at the found code (array_dc)                  | 0.9 LSB    | 0.08    | 0.55    | 0.55    | met                    |
 | Missing codes at the found code (array_dc)        | 0          | 0       | 0       | 0       | met                    |
-| INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.10    | 2.21    | 3.74    | missed at ss_cold and ff_hot |
-| INL on an ideal rail at unit 16's rail (unit_dc)  | recorded   | 0.08    | 2.41    | 3.70    | rails 1.471 / 1.499 / 1.505 V |
-| Array current, largest on that rail (unit_dc)     | recorded   | 307 uA  | 44 uA   | 1133 uA | vh from 0.2 to 0.9 V   |
-| Largest jump of the output code (array_dc)        | recorded   | 1       | 1       | 1       | no step down; 1 to 3 codes over 30 samples at ss_cold |
+| INL at the found code, stretch (array_dc)         | 0.5 LSB    | 0.15    | 2.34    | 3.69    | missed at ss_cold and ff_hot |
+| INL on an ideal rail at unit 16's rail (unit_dc)  | recorded   | 0.10    | 2.41    | 3.70    | rails 1.471 / 1.499 / 1.505 V |
+| Array current, largest on that rail (unit_dc)     | recorded   | 308 uA  | 44 uA   | 1139 uA | vh from 0.2 to 0.9 V   |
+| Largest jump of the output code (array_dc)        | recorded   | 1       | 1       | 1       | no step down; 1 to 4 codes over 30 samples at ss_cold |
 | Found trim code (array_dc)                        | 2 to 61    | 38      | 56      | 34      | met                    |
 | Mismatch samples free of missing codes at the output (array_dc) | 25 of 30   |         | 4       |         | missed, 0 in unit order |
-| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 47 to 63, 3 at 63 |  |                    |
-| Endpoint LSB at the found code (array_dc)         | recorded   | 9.77 mV | 6.62 mV | 16.30 mV |                        |
-| Near-Nyquist SNDR, model (model)                  | 27 dB      | 30.16   | 22.39   | 17.46   | missed at ss_cold and ff_hot |
-| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.066 | 0.270 | 0.071   | met at tt       |
+| Found code over 30 mismatch samples (array_dc)    | recorded   |         | 46 to 63, 5 at 63 |  |                    |
+| Endpoint LSB at the found code (array_dc)         | recorded   | 9.80 mV | 6.68 mV | 16.35 mV |                        |
+| Near-Nyquist SNDR, model (model)                  | 27 dB      | 29.98   | 22.67   | 17.89   | missed at ss_cold and ff_hot |
+| Model against transistor transitions (model)      | 0.25 LSB at tt | 0.027 | 0.100 | 0.076   | met at tt       |
 | Trim code found by the model (model)              | recorded   | 37      | 56      | 33      |                      |
-| Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.21    | 9.08    | 1.09    | missed at ss_cold      |
-| Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB (unit_tran) | recorded | 94.6 / 2.94 / 2.48 | 495 / 11.2 / 15.8 | 26.1 / 1.49 / 1.12 | slower direction, ns |
-| Slowest of units 2 to 12 after a full-scale step, 1 LSB (unit_tran) | recorded | 34.7 | 169 | 10.4 | unit 2, ns |
-| Held vh's move after a full-scale step (th_tran)  | recorded   | 8.27 mV | 12.37 mV | 2.10 mV | kick_mv                |
-| Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.30    | 0.34    | 0.30    | met                    |
-| Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 49.9    | 80.6     | 65.6     | missed                 |
-| Load regulation, worst code (regulator_dc)        | 1 mV       | 30.9    | 0.88     | 98.4     | missed at tt and ff_hot |
+| Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.25    | 9.20    | 1.12    | missed at ss_cold      |
+| Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB (unit_tran) | recorded | 49.5 / 3.06 / 2.61 | 204 / 11.3 / 16.5 | 16.0 / 1.59 / 1.20 | slower direction, ns |
+| Slowest of units 2 to 12 after a full-scale step, 1 LSB (unit_tran) | recorded | 20.0 | 73.3 | 7.20 | unit 2, ns |
+| Held vh's move after a full-scale step (th_tran)  | recorded   | 13.11 mV | 14.61 mV | 2.07 mV | kick_mv                |
+| Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.37    | 0.42    | 0.37    | met                    |
+| Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 50.0    | 80.6     | 63.9     | missed                 |
+| Load regulation, worst code (regulator_dc)        | 1 mV       | 30.8    | 0.87     | 96.8     | missed at tt and ff_hot |
 | Sigma of vrail at code 32, 30 samples (regulator_dc) | 3 mV    | 16.2    |          |          | missed                 |
-| DC loop gain, least (regulator_ac)                | 52 dB      | 9.4     | 17.8     | 5.0      | missed                 |
-| Phase margin, least (regulator_ac)                | 45 deg     | 47.8    | 51.0     | 46.7     | met                    |
-| Gate margin (regulator_ac)                        | 100 mV     | 221     | 126      | 130      | met                    |
-| Start-up time (regulator_startup)                 | 1000 ns    | 201     | 288      | 153      | met, to 4 mV of the operating point |
-| Start-up level error (regulator_startup)          | 4 mV       | 24.5    | 70.3     | 25.8     | missed                 |
-| Trim settling down / up (regulator_trim)          | 200 ns     | 121 / 131 | 164 / 164 | 103 / 140 | met             |
-| Trim step error down / up (regulator_trim)        | 4 mV       | 1.1 / 1.5 | 3.5 / 4.2 | 1.9 / 1.3 | up missed at ss_cold  |
-| Regulator supply, code 32 (regulator_dc)          |             | 521 uA  | 530 uA   | 554 uA   | bleed 350 uA           |
+| DC loop gain, least (regulator_ac)                | 52 dB      | 9.4     | 17.8     | 4.9      | missed                 |
+| Phase margin, least (regulator_ac)                | 45 deg     | 47.9    | 51.0     | 46.9     | met                    |
+| Gate margin (regulator_ac)                        | 100 mV     | 221     | 126      | 135      | met                    |
+| Start-up time (regulator_startup)                 | 1000 ns    | 201     | 288      | 151      | met, to 4 mV of the operating point |
+| Start-up level error (regulator_startup)          | 4 mV       | 24.6    | 70.3     | 25.0     | missed                 |
+| Trim settling down / up (regulator_trim)          | 200 ns     | 120 / 131 | 164 / 165 | 101 / 139 | met             |
+| Trim step error down / up (regulator_trim)        | 4 mV       | 1.1 / 1.5 | 3.5 / 4.2 | 1.7 / 1.1 | up missed at ss_cold  |
+| Regulator supply, code 32 (regulator_dc)          |             | 522 uA  | 530 uA   | 573 uA   | bleed 350 uA           |
 | Failed checks of the logic bench (logic_sim)      | 0          | 0       |         |         | met, no corner         |
 | Unknown outputs after reset (logic_sim)           | 0          | 0       |         |         | met, no corner         |
 | Route DRC violations, stock flow (logic_flow)     | 0          | 0       |         |         | met, no corner         |
 | Worst slack, slow / fast Liberty (logic_flow)     | 0 ns       | 0.839 / 0.233 |   |         | met, no corner         |
 
-The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 82 mV, because
-the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.499 and 1.504 V with an ideal
-rail, `make bound`, schematic unit on an ideal rail). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
+The ramp rows take each sample's distance from its code's interval on the line through the static T_1 and T_31 at
+the run's found code, which adc_tran reads from a threshold ramp of the regulator and array at that code, referred
+to vin through the track-and-hold's pedestal.
+
+The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 81 mV, because
+the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.499 and 1.505 V with an ideal
+rail, unit_dc, extracted array). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
 sections 2.3 and 2.4). A table fitted at the three corners at once (`make three-corner`, design notes, section 2.9)
 straightens the transfer only with unit 16's corner rails beyond the regulator's reach, or, inside that reach, with
 slower units (unit 16 at 3.78 ns at tt against the 3.0 ns of decision_time, extracted array, `signoff sim`), so it is
-not committed. The low units decide slowly after a full-scale step, 45 ns at tt and 219 ns at ss_cold for
-unit 1 at 1 LSB (unit_tran, extracted array, the CI run above), because their first-stage NMOS sees the input itself and works in weak inversion; "tiq_adc
-datasheet", section 3.4, gives that large-signal limit in periods, and the design notes, sections 2.6 to 2.8, the
-bound and the three attempts that shortened it by about 1.2 times. The drawn array passes its own sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and
-extraction, SIGNOFF PASS). The crossing corners are reported in "tiq_adc crossing corners", from runs made before
-the low units' change and the lumped string ends.
+not committed. The low units' first-stage NMOS sees the input itself and works in weak inversion, so they decide
+late on a ramp and slowly after a full-scale step. Units 1 to 5 take NMOS of 18 to 39 um at 0.4 um, which holds the
+ramp row at tt and puts unit 1 at 1 LSB after a full-scale step at 25.7 ns at tt and 99.1 ns at ss_cold (unit_tran,
+extracted array, the CI run above). "tiq_adc datasheet", section 3.4, gives that large-signal limit in periods,
+and the design notes, sections 2.6 to 2.8 and 2.10, the bound and the attempts on it. The drawn array passes its own
+sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and extraction, SIGNOFF PASS). The crossing corners are
+reported in "tiq_adc crossing corners", from runs made before the low units' changes and the lumped string ends.
 
 ## 2. Ports
 
