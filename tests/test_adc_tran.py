@@ -551,3 +551,14 @@ def test_no_endpoint_line_prints_nan(capsys):
     for name in ("sine_judged", "sine_left_out", "sine_codes_off", "sine_largest_error_codes",
                  "sine_worst_bottom_v", "sine_sndr_ideal_db"):
         assert f"{name} = nan\n" in printed
+
+
+def test_wire_estimates_from_the_top_cell(tmp_path, monkeypatch):
+    lines = adc_tran.wire_estimates().splitlines()
+    assert len(lines) == 62
+    assert "cw_q16  q16  0 12f" in lines and "cw_t31  t31  0 18f" in lines
+    top = tmp_path / "tiq_adc.spice"
+    top.write_text(adc_tran.TOP.read_text().replace("cw_q7 ", "cw_x7 "))
+    monkeypatch.setattr(adc_tran, "TOP", top)
+    with pytest.raises(MeasureError, match="61 wire estimates on the t and q lines, not one on each"):
+        adc_tran.wire_estimates()

@@ -349,13 +349,26 @@ def read_columns(path, names):
     return table
 
 
-def report(folder, sine=True):
-    """Figures of a finished run from the three files that its decks wrote into folder."""
+def logic_half(waves):
+    """Half the supply at the run's end, the logic threshold of its pins."""
+    return 0.5 * float(np.median(waves["vdd"][-100:]))
+
+
+def static_line(folder, half):
+    """T_1 and T_31 at vh from the static transfer that the static deck wrote into folder."""
+    return static_endpoints(read_columns(Path(folder) / STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()]), half)
+
+
+def report(folder, sine=True, waves=None, at_vh=None):
+    """Figures of a finished run from the three files that its decks wrote into folder.
+
+    waves and at_vh, the converter's waveforms and static_line's endpoints,
+    are read from folder unless the caller has them already.
+    """
     folder = Path(folder)
-    waves = read_waveforms(folder / WAVEFORMS)
-    half = 0.5 * float(np.median(waves["vdd"][-100:]))
-    static = array_dc.read_table(folder / STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()])
-    t1_vh, t31_vh = static_endpoints(static, half)
+    waves = read_waveforms(folder / WAVEFORMS) if waves is None else waves
+    half = logic_half(waves)
+    t1_vh, t31_vh = static_line(folder, half) if at_vh is None else at_vh
     result = {"t1_vh_v": t1_vh, "t31_vh_v": t31_vh}
     if math.isfinite(t1_vh) and math.isfinite(t31_vh):
         table = read_columns(folder / PEDESTAL, ["vin_source", "clk", "vh"])
@@ -461,12 +474,12 @@ quit
 
 
 def wire_estimates():
-    """The top cell's wire estimates on the t and q lines."""
-    lines = []
-    for k in range(1, UNITS + 1):
-        lines.append(f"cw_t{k:<3d} t{k:<3d} 0 18f")
-        lines.append(f"cw_q{k:<3d} q{k:<3d} 0 {12 if k == 16 else 6}f")
-    return "\n".join(lines)
+    """The top cell's wire estimates on the t and q lines, as spice/tiq_adc.spice gives them, on node 0."""
+    found = re.findall(r"(?m)^cw_[tq]\d+\s+[tq]\d+\s+vss\s+\S+", TOP.read_text())
+    lines = {line.split()[1]: re.sub(r"\svss\s", " 0 ", line) for line in found}
+    if sorted(lines) != sorted(f"{kind}{k}" for k in range(1, UNITS + 1) for kind in "tq") or len(found) != 2 * UNITS:
+        raise MeasureError(f"{TOP.name} gives {len(found)} wire estimates on the t and q lines, not one on each")
+    return "\n".join(lines[f"{kind}{k}"] for k in range(1, UNITS + 1) for kind in "tq")
 
 
 def static_deck(header, netlist, half, code):
@@ -496,15 +509,14 @@ def run(folder, header, netlist, fclk_mhz, sine):
     cells.write_text("".join(subcircuit(library, name) for name in TOP_CELLS))
     array_dc.run_deck(folder, "adc_tran", converter_deck(header, netlist, cells, fclk_mhz))
     waves = read_waveforms(folder / WAVEFORMS)
-    half = 0.5 * float(np.median(waves["vdd"][-100:]))
+    half = logic_half(waves)
     code = found_code(waves)
     array_dc.run_deck(folder, "static", static_deck(header, netlist, half, code))
-    static = array_dc.read_table(folder / STATIC, ["vh_source", "vrail", *array_dc.TAPS.split()])
-    t1_vh, t31_vh = static_endpoints(static, half)
+    t1_vh, t31_vh = static_line(folder, half)
     if math.isfinite(t1_vh) and math.isfinite(t31_vh):
         array_dc.run_deck(folder, "pedestal",
                           pedestal_deck(header, netlist, cells, code, 1e-6 / fclk_mhz, t1_vh, t31_vh))
-    return report(folder, sine=sine)
+    return report(folder, sine=sine, waves=waves, at_vh=(t1_vh, t31_vh))
 
 
 def main():
