@@ -102,10 +102,11 @@ directions, and the number of 10 ns periods at 100 MS/s that it spans (the time 
 the middle of a code lies 0.5 LSB from its nearer transition, so a full-scale step reaches every code after the
 periods of unit 1's 0.5 LSB row: 4 at tt, 15 at ss_cold and 2 at ff_hot. Codes within 0.25 LSB of a transition take
 up to 5, 21 and 2 periods. At ss_cold the top units also take two periods at 0.5 LSB. The figures come from
-unit_tran on the extracted array, in the ``signoff run`` of ``.ci/run`` on a clean clone.
+unit_tran on the extracted array on an ideal rail with vh driven directly, in the ``signoff run`` of ``.ci/run`` on
+a clean clone.
 
 ===============================  ==============  ==============  ==============
-Case (ns / periods)              tt              ss_cold         ff_hot
+Case, ideal rail (ns / periods)  tt              ss_cold         ff_hot
 ===============================  ==============  ==============  ==============
 Unit 1, 0.25 LSB past T_1        49.5 / 5        204 / 21        16.0 / 2
 Unit 1, 0.5 LSB past T_1         36.5 / 4        145 / 15        12.2 / 2
@@ -120,6 +121,14 @@ adc_tran the worst reads 5 codes above the static endpoint line at tt and 9 at s
 ramp at 100 MS/s the same units read late as well. In a scratch deck on an ideal rail at tt unit 1 first reads high
 0.83 to 0.91 LSB past T_1, wherever the ramp's samples fall (design notes, section 2.10). The bound behind these
 figures and the attempts that shortened them are in the design notes, sections 2.6 to 2.8 and 2.10.
+
+In the converter the rail comes from the regulator and follows the array's current (vrail_ripple_mv, section 4.2).
+A scratch run of the track-and-hold, array, regulator and threg as wired in tiq_adc, at ff_hot and trim code 33
+(not committed), gave unit 16 a sample 0.25 LSB past T_16 after one 1 LSB on the other side, three times in each
+direction, with an LSB of 10 mV and of the corner's 16.3 mV and vin settling either early in the track phase or
+1 ns before the sampling edge. threg captured every sample right. The latest decision came 0.36 ns after the
+sampling edge with the regulator and 0.10 ns with an ideal rail at the regulator's level. tt and ss_cold were not
+run this way.
 
 4. Characteristics
 ==================
@@ -491,7 +500,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - model
      - CI
      - met
-   * - decision_time, unit 16 at 0.25 LSB overdrive, ns (unit_tran)
+   * - decision_time, unit 16 at 0.25 LSB overdrive, on an ideal rail, ns (unit_tran)
      - 3 ns
      - 2.25
      - 9.20
@@ -499,7 +508,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      - missed at ss_cold
-   * - decision_unit1_025, unit 1 after a full-scale step, 0.25 LSB, ns (unit_tran)
+   * - decision_unit1_025, unit 1 after a full-scale step, 0.25 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 49.5
      - 204
@@ -507,7 +516,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit1_05, unit 1 after a full-scale step, 0.5 LSB, ns (unit_tran)
+   * - decision_unit1_05, unit 1 after a full-scale step, 0.5 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 36.5
      - 145
@@ -515,7 +524,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit1_1, unit 1 after a full-scale step, 1 LSB, ns (unit_tran)
+   * - decision_unit1_1, unit 1 after a full-scale step, 1 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 25.7
      - 99.1
@@ -523,7 +532,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit16_025, unit 16 after a full-scale step, 0.25 LSB, ns (unit_tran)
+   * - decision_unit16_025, unit 16 after a full-scale step, 0.25 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 3.06
      - 11.3
@@ -531,7 +540,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit16_05, unit 16 after a full-scale step, 0.5 LSB, ns (unit_tran)
+   * - decision_unit16_05, unit 16 after a full-scale step, 0.5 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 2.40
      - 8.59
@@ -539,7 +548,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit16_1, unit 16 after a full-scale step, 1 LSB, ns (unit_tran)
+   * - decision_unit16_1, unit 16 after a full-scale step, 1 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 1.80
      - 6.16
@@ -547,7 +556,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit31_025, unit 31 after a full-scale step, 0.25 LSB, ns (unit_tran)
+   * - decision_unit31_025, unit 31 after a full-scale step, 0.25 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 2.61
      - 16.5
@@ -555,7 +564,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit31_05, unit 31 after a full-scale step, 0.5 LSB, ns (unit_tran)
+   * - decision_unit31_05, unit 31 after a full-scale step, 0.5 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 2.13
      - 12.8
@@ -563,7 +572,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_unit31_1, unit 31 after a full-scale step, 1 LSB, ns (unit_tran)
+   * - decision_unit31_1, unit 31 after a full-scale step, 1 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 1.70
      - 9.56
@@ -571,7 +580,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_low_slowest, slowest of units 2, 4, ..., 12 after a full-scale step, 1 LSB, ns (unit_tran)
+   * - decision_low_slowest, slowest of units 2, 4, ..., 12 after a full-scale step, 1 LSB, on an ideal rail, ns (unit_tran)
      - recorded
      - 20.0
      - 73.3
@@ -579,7 +588,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      -
-   * - decision_low_slowest_unit, which unit that is (unit_tran)
+   * - decision_low_slowest_unit, which unit that is, on an ideal rail (unit_tran)
      - recorded
      - 2
      - 2
@@ -683,7 +692,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      - met
-   * - trim_step_down, step error, mV (regulator_trim)
+   * - trim_step_down, step error at vh = 0.35 V, the array's least load, mV (regulator_trim)
      - 4 mV
      - 1.1
      - 3.5
@@ -691,7 +700,7 @@ nothing, and rows marked as recorded have no limit. ``signoff run`` in ``make te
      - extracted
      - CI
      - met
-   * - trim_step_up, step error, mV (regulator_trim)
+   * - trim_step_up, step error at vh = 0.35 V, the array's least load, mV (regulator_trim)
      - 4 mV
      - 1.51
      - 4.17
@@ -753,6 +762,14 @@ adc_tran runs took 19 to 29 min each. logic_sim and logic_flow run once, not at 
 figures stand in the tt column. The logic_path figures are those of the last ``signoff run`` in CI, which met the
 row at every corner.
 
+The trim step rows hold vh at 0.35 V, below the span, where the array draws least. During calibration the
+track-and-hold samples vref, so the array sees 0.55 V and draws more. The rail then sits lower than at 0.35 V by
+9.9 mV at code 32 and 12.6 mV at code 48 at tt (38.9 and 46.6 mV at ff_hot), and the step from code 32 to 48
+misses the 4 mV at tt and ff_hot as well: 4.24, 4.86 and 6.54 mV at tt, ss_cold and ff_hot, and 3.28, 3.97 and
+3.44 mV from 32 to 16 (regulator_trim with vh at 0.55 V, a scratch copy of the bench on the CI run's netlists, not
+committed). The decision rows come from the extracted array on an ideal rail with vh driven directly; section 3.4
+gives a scratch run of unit 16 with the regulator.
+
 4.3 Model
 ---------
 
@@ -779,7 +796,7 @@ S_16, threshold against rail                   0.288     0.388     0.219
 Track time constant at 0.39 V (ns)             0.212     0.203     0.311
 Track time constant at 0.71 V (ns)             0.367     0.424     0.371
 Rail time constant after a load step (ns)      6.15      4.75      5.15
-Decision of unit 16 at 2.5 mV (ns)             2.26      9.36      1.12
+Decision, unit 16, 2.5 mV, ideal rail (ns)     2.26      9.36      1.12
 Held noise, estimate (uV rms)                  51.8      45.6      61.1
 Unit input noise, estimate (uV rms)            63.6      39.9      102.3
 =============================================  ========  ========  ========
@@ -882,10 +899,10 @@ sndr                        22.7 dB at ss_cold and 17.9 dB at ff_hot on the mode
                             cause.
 mismatch_yield              4 of 30 samples free of missing codes at the decoder's output at ss_cold. The
                             short first stages above unit 5 match poorly.
-decision_time               9.20 ns at ss_cold for unit 16 at 0.25 LSB overdrive. After a full-scale step
-                            unit 1 takes 204 ns there (unit_tran).
-low_unit_speed              Unit 1 at 1 LSB after a full-scale step, 25.7 ns at tt and 99.1 ns at ss_cold,
-                            against an aim of 18.6 and 106 ns, met at ss_cold.
+decision_time               9.20 ns at ss_cold for unit 16 at 0.25 LSB overdrive on an ideal rail. After a
+                            full-scale step unit 1 takes 204 ns there (unit_tran).
+low_unit_speed              Unit 1 at 1 LSB after a full-scale step on an ideal rail, 25.7 ns at tt and
+                            99.1 ns at ss_cold, against an aim of 18.6 and 106 ns, met at ss_cold.
 kick_after_step             13.11 mV at tt and 14.61 mV at ss_cold against 8.85 and 11.93 mV before the low
                             units' changes, from the wider NMOS of units 1 to 5.
 regulator_error             50 to 81 mV. The OTA's gain of 11 to 16 leaves this static error.
@@ -894,7 +911,9 @@ regulator_sigma             16.2 mV at tt, set by the OTA's pair, which the tap 
                             larger.
 loop_gain                   4.9 to 17.8 dB least DC loop gain, against 52 dB.
 startup_level               25 to 70 mV, the regulator's static error.
-trim_step_up                4.17 mV at ss_cold, where the rail sits 4.7 % low and the step shrinks with it.
+trim_step_up                4.17 mV at ss_cold at vh = 0.35 V, the array's least load, where the rail sits
+                            4.7 % low and the step shrinks with it. At vh = 0.55 V, the calibration input,
+                            the step misses at tt and ff_hot as well (4.24 and 6.54 mV, scratch run).
 switch_tenth_width          The planted slow sampling switch lowers the model's SNDR at tt, but the sndr
                             row already fails at ss_cold and ff_hot, so the fault cannot be caught until
                             that row is met.

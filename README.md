@@ -52,9 +52,9 @@ nothing there, and `signoff/pending` gives the reason.
 | Near-Nyquist SNDR, model (model)                  | 27 dB      | 29.98   | 22.67   | 17.89   | missed at ss_cold and ff_hot |
 | Model against transistor transitions (model)      | 0.25 LSB at tt | 0.027 | 0.100 | 0.076   | met at tt       |
 | Trim code found by the model (model)              | recorded   | 37      | 56      | 33      |                      |
-| Decision at 0.25 LSB overdrive (unit_tran)        | 3 ns       | 2.25    | 9.20    | 1.12    | missed at ss_cold      |
-| Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB (unit_tran) | recorded | 49.5 / 3.06 / 2.61 | 204 / 11.3 / 16.5 | 16.0 / 1.59 / 1.20 | slower direction, ns |
-| Slowest of units 2 to 12 after a full-scale step, 1 LSB (unit_tran) | recorded | 20.0 | 73.3 | 7.20 | unit 2, ns |
+| Decision at 0.25 LSB overdrive, on an ideal rail (unit_tran) | 3 ns | 2.25    | 9.20    | 1.12    | missed at ss_cold      |
+| Unit 1 / 16 / 31 after a full-scale step, 0.25 LSB, on an ideal rail (unit_tran) | recorded | 49.5 / 3.06 / 2.61 | 204 / 11.3 / 16.5 | 16.0 / 1.59 / 1.20 | slower direction, ns |
+| Slowest of units 2 to 12 after a full-scale step, 1 LSB, on an ideal rail (unit_tran) | recorded | 20.0 | 73.3 | 7.20 | unit 2, ns |
 | Held vh's move after a full-scale step (th_tran)  | recorded   | 13.11 mV | 14.61 mV | 2.07 mV | kick_mv                |
 | Track time constant at 0.71 V (th_tran)           | 0.8 ns     | 0.37    | 0.42    | 0.37    | met                    |
 | Regulator error, worst of codes 0, 32, 63 (regulator_dc) | 4 mV | 50.0    | 80.6     | 63.9     | missed                 |
@@ -66,7 +66,7 @@ nothing there, and `signoff/pending` gives the reason.
 | Start-up time (regulator_startup)                 | 1000 ns    | 201     | 288      | 151      | met, to 4 mV of the operating point |
 | Start-up level error (regulator_startup)          | 4 mV       | 24.6    | 70.3     | 25.0     | missed                 |
 | Trim settling down / up (regulator_trim)          | 200 ns     | 120 / 131 | 164 / 165 | 101 / 139 | met             |
-| Trim step error down / up (regulator_trim)        | 4 mV       | 1.1 / 1.5 | 3.5 / 4.2 | 1.7 / 1.1 | up missed at ss_cold  |
+| Trim step error down / up, at vh = 0.35 V, the array's least load (regulator_trim) | 4 mV | 1.1 / 1.5 | 3.5 / 4.2 | 1.7 / 1.1 | up missed at ss_cold; see below for vh = 0.55 V |
 | Regulator supply, code 32 (regulator_dc)          |             | 522 uA  | 530 uA   | 573 uA   | bleed 350 uA           |
 | Failed checks of the logic bench (logic_sim)      | 0          | 0       |         |         | met, no corner         |
 | Unknown outputs after reset (logic_sim)           | 0          | 0       |         |         | met, no corner         |
@@ -77,6 +77,11 @@ The ramp rows take each sample's distance from its code's interval on the line t
 the run's found code, which adc_tran reads from a threshold ramp of the regulator and array at that code, referred
 to vin through the track-and-hold's pedestal.
 
+The trim step rows hold vh at 0.35 V, the array's least load. At the calibration input of 0.55 V the step from code
+32 to 48 misses the 4 mV at tt and ff_hot as well ("tiq_adc datasheet", section 4.2). The decision rows come from
+the extracted array on an ideal rail with vh driven directly, and section 3.4 of the datasheet gives a scratch run of
+unit 16 with the regulator at ff_hot.
+
 The search lands clear of both ends at every sign-off corner, in spite of a regulator error of 50 to 81 mV, because
 the array was resized so that unit 16 needs nearly one rail at every corner (1.471, 1.499 and 1.505 V with an ideal
 rail, unit_dc, extracted array). The cost is INL at ss_cold and ff_hot and poor matching (design notes,
@@ -86,8 +91,8 @@ slower units (unit 16 at 3.78 ns at tt against the 3.0 ns of decision_time, extr
 not committed. The low units' first-stage NMOS sees the input itself and works in weak inversion, so they decide
 late on a ramp and slowly after a full-scale step. Units 1 to 5 take NMOS of 18 to 39 um at 0.4 um, which holds the
 ramp row at tt and puts unit 1 at 1 LSB after a full-scale step at 25.7 ns at tt and 99.1 ns at ss_cold (unit_tran,
-extracted array, the CI run above). "tiq_adc datasheet", section 3.4, gives that large-signal limit in periods,
-and the design notes, sections 2.6 to 2.8 and 2.10, the bound and the attempts on it. The drawn array passes its own
+extracted array on an ideal rail, the CI run above). "tiq_adc datasheet", section 3.4, gives that large-signal
+limit in periods, and the design notes, sections 2.6 to 2.8 and 2.10, the bound and the attempts on it. The drawn array passes its own
 sign-off, `signoff run signoff/tiq_array.toml` (DRC, LVS and extraction, SIGNOFF PASS). The crossing corners are
 reported in "tiq_adc crossing corners", from runs made before the low units' changes and the lumped string ends.
 
