@@ -465,6 +465,15 @@ committed, and their sizes are given in full.
     draws, so every sample of the array is a new one (section 2.5, item 3), and sigma(vrail) at code 32 over the 30
     samples at tt is 16.2 mV against 16.3 mV.
 
+13. regulator_trim holds vh at 0.35 V, the array's least load, and meets the step rows there at tt and ff_hot. At
+    the calibration input of 0.55 V the array draws more, and the rail sits lower than at 0.35 V by 9.9 mV at
+    code 32 and 12.6 mV at code 48 at tt (38.9 and 46.6 mV at ff_hot), so the step from code 32 to 48 misses the
+    4 mV there too: 4.24, 4.86 and 6.54 mV at tt, ss_cold and ff_hot, 3.28, 3.97 and 3.44 mV from 32 to 16 (a
+    scratch copy of regulator_trim with vh at 0.55 V on the netlists of the CI run of the present circuits, not
+    committed). The cause is the load regulation row's, the OTA's low gain, and it has no fix of its own: it goes
+    with the change of topology named at the end of this section. The bench still judges at 0.35 V, and the
+    documents give the condition beside its figures.
+
 The table below gives the committed regulator's figures, with the resized array as load and the lumped string
 ends of item 12, from the ``signoff run`` of ``.ci/run`` on a clean clone (regulator_dc, regulator_ac,
 regulator_startup and regulator_trim at each corner). Sigma is over its 30 mismatch samples at tt.
